@@ -1,0 +1,77 @@
+.subckt gmr_amp inp inn outp outn phi1 phi2 vbn vbc vdda vss
+
+* INPUT PAIR
+* Four units a side for an ABBA/BAAB common centroid. outp is the drain of the inp side, so the amplifier inverts.
+xpa1 outp inp sp vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+xpa2 outp inp sp vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+xpa3 outp inp sp vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+xpa4 outp inp sp vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+xpb1 outn inn sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+xpb2 outn inn sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+xpb3 outn inn sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+xpb4 outn inn sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
+
+* DEGENERATION
+xrsa sp sm vss sky130_fd_pr__res_high_po w=2 l=3.85 $ half of R_S, (gm+gmb) R_S/2 near 2
+xrsb sm sn vss sky130_fd_pr__res_high_po w=2 l=3.85 $ half of R_S, (gm+gmb) R_S/2 near 2
+
+* NEUTRALISATION
+* cross-coupled caps cancel most of the Miller charge on the pair's drain overlap, so the DAC sees a smaller load
+xcna inp outn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about Cgd (1+A)/(A-1)
+xcnb inn outp sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about Cgd (1+A)/(A-1)
+
+* LOADS
+xrla vdda outp vss sky130_fd_pr__res_high_po w=2 l=44.7 $ sets a1 near -4.65
+xrlb vdda outn vss sky130_fd_pr__res_high_po w=2 l=44.7 $ sets a1 near -4.65
+
+* TAIL SWITCHES
+* Series switches above the cascodes turn the tails on and off. Switching the cascode gate instead would dump
+* its gate charge to vss every cycle and pull about 1 uA from the reference stack.
+xswa sp phi2d ca vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 mV drop at 100 uA
+xswb sn phi2d cb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 mV drop at 100 uA
+
+* CASCODES
+xca ca vbc ta vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, low saturation voltage
+xcb cb vbc tb vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, low saturation voltage
+
+* TAILS
+* ten units a side against one in bias_mirror, same geometry for an exact ratio
+xta1 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta2 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta3 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta4 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta5 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta6 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta7 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta8 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta9 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xta10 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb1 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb2 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb3 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb4 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb5 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb6 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb7 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb8 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb9 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+xtb10 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
+
+* RESET
+xrst outp phi1b outn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outputs sit near vdda in phi1, so PMOS
+
+* CLOCK BUFFERS
+xi1n phi1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min inverter
+xi1p phi1b phi1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ min inverter
+xi2n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min inverter
+xi2p phi2b phi2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ min inverter
+xi3n phi2d phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 20 um of switch gate
+xi3p phi2d phi2b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 20 um of switch gate
+
+* WIRING
+cw_outp outp vss 15f $ wire load estimate
+cw_outn outn vss 15f $ wire load estimate
+cw_inp inp vss 5f $ wire load estimate
+cw_inn inn vss 5f $ wire load estimate
+
+.ends gmr_amp

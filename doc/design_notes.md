@@ -1,0 +1,71 @@
+# Design notes
+
+These notes keep each design failure met while building the stage, with its cause and fix, and the
+amplifier's headroom stack. Figures come from schematic simulation unless a note says otherwise,
+and name the bench and corner that made them.
+
+## Amplifier headroom at ss_cold
+
+The stack was worked at ss, 1.62 V, -20 C and high R, with the input common mode at vcmx and zero
+input, using a DC operating point of gmr_amp with bias_mirror (amp_sweep conditions). It was first
+done at vcmx = 1.05 V; the table keeps those figures.
+
+| node or drop | value |
+|---|---|
+| tail unit drain | 0.134 V (V_DSAT 0.089 V) |
+| cascode drain | 0.253 V (V_DS 0.119 V, V_DSAT 0.094 V) |
+| series phi2 switch | 0.011 V |
+| pair source | 0.264 V |
+| pair V_GS | 0.786 V (V_TH 0.768 V with body effect) |
+| vbn, vbc | 0.757 V, 0.954 V |
+| output common mode | 0.789 V (I_D R_L = 0.831 V) |
+| outp at -0.6 V differential output | 0.493 V, with the source at 0.298 V, so the pair keeps V_DS = 0.195 V |
+
+At -0.6 V output the incremental gain is 92% of its mid-scale value, the same as at tt (94%) and
+ff_hot (92%), so the compression comes from the pair and not from headroom. The pair's body stays
+on vss.
+
+In the stage the top plates float in phi2, and when the tails turn on the pair's gate-source
+capacitance pulls their common mode down by about 60 mV (1.050 V to 0.988 V at tt, a 6-cycle
+stage transient at +100 mV input). vcmx is therefore set to 1.1 V, so that the common mode in
+phi2 sits near the 1.05 V at which the stack above was worked.
+
+## Failures and fixes
+
+- **Amplifier gain too low (-3.6 against -4.65).** The body transconductance adds to the
+  degeneration, so the effective x = (gm + gmb) R_S / 2 was about 2.9. R_S was cut by 30%, which
+  puts x near 2.05 with HD3 at -57 dBc at tt (amp_sweep).
+- **Amplifier input capacitance 114 fF a side.** The pair's drain overlap is multiplied by
+  (1 + A). Two cross-coupled 3 um x 3 um MIM capacitors (inp to outn, inn to outp) neutralise it,
+  giving 44 fF at tt and 26 to 62 fF over the corners (10 MHz AC run).
+- **Mirror ratio 12 instead of 10.** One W = 20 um tail device against a W = 2 um reference
+  suffers narrow-width effects. Each tail is now ten units of the reference geometry.
+- **Tail 6 to 8% above its DC value in phi2.** Larger tail units (W = 8 um, L = 1 um) with 5 pF on
+  vbn let the turn-on kick lift vbn by about 8 mV. Units went back to W = 4 um, L = 0.5 um with
+  10 pF on vbn, which leaves the tail 1.3% above DC.
+- **Compression at ss_cold with vcmx = 1.1 V and a 0.2 V cascode drop.** Pair V_DS fell to
+  0.16 V at -0.6 V output, with the incremental gain at 89% of mid-scale. The cascode bias drop
+  was cut to 0.18 V.
+- **Stage gain 2.86 in the first whole-stage ramp.** The ramp ran on an early amplifier with the
+  gain and input capacitance above (a1 near -3.6, 114 fF), so beta fell to about 0.78. With the
+  fixed amplifier a 6-cycle stage transient at tt gives a residue of 25.6 mV for 6.25 mV at the
+  amplifier input (G = 4.09, beta 0.878).
+- **Stage input rebuilt up to 10.8 mV off at ss_cold.** The first ss_cold ramp gave 1 bad sample
+  and a rebuild error of 6.1 mV rms, with the bit of comparator 4 weighing 8.7% too much in a fit
+  of the residue. Its cause was in the DAC: the switches that pass mid-rail levels (the input
+  switches and the group 8 and dither switches to vcm) were standard transmission gates, and at
+  1.62 V and -20 C both devices sit near cut-off at 0.9 V with body effect (179 kohm for
+  wn = 2 um, wp = 4 um). Group 8 had not reached vcm by the read, so the top plates drifted in
+  phi2 by an amount that followed the sign of the input. Those switches are now low-threshold
+  gates (5.5 kohm at the same widths), and the DAC alone at ss_cold holds its top-plate step
+  within 20 uV from 5 ns to 44 ns into phi2.
+- **`pwl file=` refused by ngspice 45** ("parameter value out of range or the wrong type"). The
+  dither stimulus is a whole source card in benches/stimulus/dither.pwl, included by the benches.
+- **Stage transients ten times slower than needed.** A tran step of 0.1 ns also set the largest
+  time step, giving 1,000 points a cycle. The benches give tstep = 1 ns and tmax = 2 ns, and the
+  edges still get their breakpoints. The DAC alone went from 10 s to 1.3 s for two cycles with
+  the same top-plate result within 3 uV.
+- **Noise bench read the top plates alone.** Their noise in phi1 includes the bottom-plate noise
+  that the sampled charge does not see, and one group's capacitor alone overstates it because the
+  groups' switch noises are partly independent. The bench now reads the top-plate charge over the
+  sampling capacitance through a probe that sums the voltage across every group.
