@@ -1,12 +1,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check build test signoff pending clean
+.PHONY: setup sim check build test signoff pending plots clean
 
-sim:
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+sim: setup
 	signoff sim signoff/nempipe.toml stage_ramp --corner tt
 
-check: build test signoff pending
+check: setup build test signoff pending
 
 build:
 	$(PYTHON) benches/gen_stimulus.py --out build/stimulus
@@ -15,14 +18,19 @@ build:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# A verdict other than PASS or OPEN, or no verdict at all, fails the target.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

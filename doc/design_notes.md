@@ -69,3 +69,38 @@ phi2 sits near the 1.05 V at which the stack above was worked.
   that the sampled charge does not see, and one group's capacitor alone overstates it because the
   groups' switch noises are partly independent. The bench now reads the top-plate charge over the
   sampling capacitance through a probe that sums the voltage across every group.
+- **Comparator thresholds moved by up to 145 mV through input kickback.** With the pairs wired
+  straight to the inputs, the StrongARM integrated in about 60 ps, faster than the 200 ohm line
+  with 0.5 pF could recover, and comparators 1 and 7 never flipped within +-0.575 V. Each of the
+  four gates now sits behind its own 5 kohm res_high_po with 100 fF of MIM to vss. The four
+  networks are equal, so the threshold stays exact, and the gate lag of about 0.7 ns moves the
+  effective decision instant to about 43.8 ns, close to the sampling edge.
+- **Comparator trips depended on history.** A NAND latch driven straight from the StrongARM
+  outputs loaded them unequally by state, which shifted one trip by 22 mV. An inverter now buffers
+  each StrongARM output into a NOR latch.
+- **Ladder taps too slow to recover.** With 1 pF a tap the kick recovered with a 30 ns time
+  constant and left 8 to 9 mV of systematic error on the outer thresholds (290 fF still left
+  5 mV). 100 fF a tap leaves 0.75 mV at tt. The remainder at the next decision is common to taps
+  k and 8 - k within 0.06 mV.
+- **Comparator bench decided on slow strobe edges.** With a 20 ns largest step ngspice stepped
+  over some pulse-source edges, which gave history-dependent errors up to 25 mV. The strobe is a
+  piecewise-linear source with its corners listed, and every edge is checked for a time point.
+- **First strobe of each search pass had no previous cycle.** Starting each pass from a fresh
+  operating point moved comparator 1 by about 2 mV. The search is one continuous transient that
+  pauses and resumes between passes.
+- **Comparator search took 45 CPU-s a sample.** Four separate runs and a 1 mV staircase cost
+  2.7 s a start and 0.35 s a strobe. One session, a halving search down to 0.5 mV and a 20 ns
+  largest step brought it to 57 strobes and about 20 CPU-s. The search also runs at
+  reltol = 1e-3 against the project's 1e-4, because both gave the same trips within one 0.5 mV
+  step on two mismatch samples at tt and 1e-3 takes less than half the CPU.
+
+## Open observations
+
+- The noise bench, whose phi2 operating point holds the top plates at vcmx, reads a stage gain of
+  4.68 at ss_cold, while stage_ramp reads 4.39 (tt: 4.03 and 4.00). The likely cause is the
+  60 mV common-mode drop of the floating top plates in phi2, which takes headroom from the tails
+  at ss_cold. It has not been confirmed by a run.
+- The stage gain runs from 3.497 (ss_hot) to 4.451 (ff_cold), against 3.5 to 4.5. The amplifier
+  gain moves by +-8% with gm x R, and beta moves from 0.82 to 0.91 mostly because the
+  amplifier's input capacitance grows from 26 fF to 62 fF a side between the cold and hot
+  corners. Narrowing the spread is the next corner work.
