@@ -56,8 +56,8 @@ calibration does not need to remove it.
 ## Operating notes
 
 - The amplifier's tail current follows iref 10 to 1 per side, so the stage gain follows gm x R and
-  moves with the paired resistor and temperature corners (about 3.50 at ss_hot to 4.45 at
-  ff_cold).
+  moves with the paired resistor and temperature corners (3.497 at ss_hot to 4.451 at
+  ff_cold in the stage_ramp bench of `signoff run`, schematic).
 - The noise bench is an estimate from .noise in each phase with the switches held, not a
   periodic noise analysis. Its amplifier part is integrated from 1 kHz to 100 GHz and includes
   the pair's flicker noise.
