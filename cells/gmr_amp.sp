@@ -12,17 +12,19 @@ xpb3 outn inn sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58
 xpb4 outn inn sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/Id near 19 at 100 uA
 
 * DEGENERATION
-xrsa sp sm vss sky130_fd_pr__res_high_po w=2 l=3.85 $ half of R_S, (gm+gmb) R_S/2 near 2
-xrsb sm sn vss sky130_fd_pr__res_high_po w=2 l=3.85 $ half of R_S, (gm+gmb) R_S/2 near 2
+xrsa sp sm vss sky130_fd_pr__res_high_po w=2 l=4.36 $ half of R_S, (gm+gmb) R_S/2 near 2
+xrsb sm sn vss sky130_fd_pr__res_high_po w=2 l=4.36 $ half of R_S, (gm+gmb) R_S/2 near 2
 
 * NEUTRALISATION
-* cross-coupled caps cancel most of the Miller charge on the pair's drain overlap, so the DAC sees a smaller load
-xcna inp outn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about Cgd (1+A)/(A-1)
-xcnb inn outp sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about Cgd (1+A)/(A-1)
+* Cross-coupled off NMOS devices with drain and source on the opposite output cancel the pair's drain overlap.
+* Being MOS, they follow Cgd over process. MIM capacitors here moved 18% with the MIM corner and took the
+* amplifier's input capacitance from 26 fF cold to 62 fF hot.
+xna outn inp outn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ about 1.6 Cgd, input near 50 fF over corners
+xnb outp inn outp vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ about 1.6 Cgd, input near 50 fF over corners
 
 * LOADS
-xrla vdda outp vss sky130_fd_pr__res_high_po w=2 l=44.7 $ sets a1 near -4.65
-xrlb vdda outn vss sky130_fd_pr__res_high_po w=2 l=44.7 $ sets a1 near -4.65
+xrla vdda outp vss sky130_fd_pr__res_high_po w=2 l=49.6 $ sets a1 near -4.7, stage gain near 4.05 at tt
+xrlb vdda outn vss sky130_fd_pr__res_high_po w=2 l=49.6 $ sets a1 near -4.7, stage gain near 4.05 at tt
 
 * TAIL SWITCHES
 * Series switches above the cascodes turn the tails on and off. Switching the cascode gate instead would dump
@@ -35,7 +37,7 @@ xca ca vbc ta vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=4
 xcb cb vbc tb vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, low saturation voltage
 
 * TAILS
-* ten units a side against one in bias_mirror, same geometry for an exact ratio
+* ten units a side against a 3/4-width copy in bias_mirror at 3/4 of the unit current
 xta1 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
 xta2 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
 xta3 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, short L keeps the switching kick on vbn small
