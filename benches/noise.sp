@@ -18,12 +18,22 @@ vsign sign 0 {vcm_v}
 rsigp sigp vinp 200
 rsign sign vinn 200
 
-* PHASES AND CODE, held at DC: n = 7 and dither high, the largest DAC swing
-vphi1_src phi1 0 {vdd}
-vphi1e_src phi1e 0 {vdd}
-vphi2_src phi2 0 0
+* PHASES AND CODE: n = 7 and dither high, the largest DAC swing
+* The pulses serve the common-mode transient and the dc values the small-signal runs, which start in phi1.
+vphi1_src phi1_ideal 0 dc {vdd} pulse(0 {vdd} 0 0.1n 0.1n 44.9n 100n)
+vphi1e_src phi1e_ideal 0 dc {vdd} pulse(0 {vdd} 0 0.1n 0.1n 43.9n 100n)
+vphi2_src phi2_ideal 0 dc 0 pulse(0 {vdd} 50n 0.1n 0.1n 44.9n 100n)
+rphi1 phi1_ideal phi1 100
+rphi1e phi1e_ideal phi1e 100
+rphi2 phi2_ideal phi2 100
 vcode code 0 {vdd}
 .csparam supply={vdd}
+.csparam input_cm={vcm_v}
+
+* Input for the transient at the middle of the n = 7 sub-range, (7/8 + 1/32) x 0.6 V with the
+* dither, so the amplifier input is near zero in phi2 as it is at the read in the stage
+.csparam inp_mid={vcm_v + 0.271875}
+.csparam inn_mid={vcm_v - 0.271875}
 
 * SIGNAL PATH
 xcdac vinp vinn vrefp vrefn vcm vcmx phi1 phi1e phi2 code code code code code code code code
@@ -33,10 +43,14 @@ xbias iref vbn vbc vdda 0 bias_mirror
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* The top plates float in phi2, so .op has no DC level for them. These hold them at vcmx for the
-* small-signal runs only; with 0.6 pF their corner is below 1 Hz, three decades under the band.
-rholdp topp vcmx 1e12
-rholdn topn vcmx 1e12
+* TOP-PLATE HOLD
+* The top plates float in phi2, so .op needs a DC path for them. Through 1e12 ohm the node's own
+* leakage set their level (0.907 V instead of 1.1 V at ss_cold), so inductors are used. They are a
+* short at DC, resonate with 0.6 pF near 6 Hz, far below the band, and add no noise. The reference
+* is vcmx in phi1 and the stage's phi2 common mode, found by the transient, for the phi2 runs.
+vhold_src hold 0 {vcmx_v}
+lholdp topp hold 1e9
+lholdn topn hold 1e9
 
 * CHARGE PROBE
 * Top-plate charge over the sampling capacitance, per side, from the voltage across each group;
@@ -53,15 +67,35 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* PHI2 COMMON MODE
+* The tails pull the floating top plates down when they turn on, and that level sets the tails'
+* headroom. It is read at 94 ns of the third conversion, because the first reads up to 8 mV low.
+save v(topp) v(topn)
+alter vsigp dc=$&inp_mid
+alter vsign dc=$&inn_mid
+tran 1n 300n 0 2n
+meas tran topp_phi2_v find v(topp) at=294n
+meas tran topn_phi2_v find v(topn) at=294n
+let top_cm = (topp_phi2_v + topn_phi2_v) / 2
+set hold_cm = $&top_cm
+wrdata noise_tran.txt v(topp) v(topn)
+alter vsigp dc=$&input_cm
+alter vsign dc=$&input_cm
+* .noise saves nothing under a save list, so it is cleared
+delete all
+
 * phi1: tracking, top plates on vcmx
 noise v(chargep,chargen) vsigp dec 20 1k 100g
 setplot noise1
 wrdata noise_phi1.txt onoise_spectrum
 
-* phi2: tails on, DAC on the references
+* phi2: tails on, DAC on the references, top plates held at the transient's common mode
 alter vphi1_src dc=0
 alter vphi1e_src dc=0
 alter vphi2_src dc=$&supply
+alter vhold_src dc=$hold_cm
+op
+wrdata noise_hold.txt v(topp) v(topn)
 ac dec 10 1k 10k
 let dac_to_top = mag(v(topp) - v(topn))
 let dac_to_out = mag(v(outp) - v(outn))
