@@ -30,7 +30,8 @@ RESOLUTION = 0.0005
 FULL_SCALE = 0.6
 
 # The project's reltol of 1e-4 is relaxed here. Both values gave the same trip points within one
-# 0.5 mV step (schematic, tt, two mismatch samples), and 1e-3 takes less than half the CPU.
+# 0.5 mV step on the schematic, at tt on two mismatch samples and at ss_hot (the largest error) on
+# the nominal sample and two mismatch samples, and 1e-3 takes less than half the CPU.
 RELTOL = "option reltol=1e-3"
 MAX_STEP = "20n"
 
