@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed. The reviewers had only the specification
 and the plan, worked concrete cases through it by reading and arithmetic, and reported the faults
-they could show. A second reading of the plan added R12. The table keeps each finding, the change
-it made, and the test or run that covers it. Where the cover comes with a part that is not built
+they could show. A second reading of the plan added R12. R13 to R16 came from reading the landed
+stage: its netlists, the stage-ramp waveforms of a CI run at every corner, and a least-squares fit of
+the residue against the amplifier input with one offset per code. R17 to R19 came from working the
+model, the calibration and the CI time through by arithmetic. The table keeps each finding, the
+change it made, and the test or run that covers it. Where the cover comes with a part that is not built
 yet, the row says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -103,3 +106,67 @@ yet, the row says so, and that part stands in ``signoff/pending``.
        its 2^22 value and at or above 57 dB. A start that never gets there reports a failing
        count. model.sndr_db is the worse of the two starts.
      - Model, not built yet: listed in signoff/pending with the model rows.
+   * - R13
+     - serious
+     - The gain spread leaves nothing for extraction. residue_gain is 3.497 at ss_hot on the
+       schematic, 0.003 under the row. At ss_hot every fF added at an amplifier input costs about
+       0.16% of G, and coupling from an input to the drain on its own side counts 1 + A times
+       (about 5), which the cross-coupled neutralisation does not cancel.
+     - The gain spread is narrowed and centred, with the drawn capacitance taken from the
+       extracted amplifier.
+     - residue_gain at five corners on the extracted amplifier. The amplifier's layout is not
+       built yet, and the row stands in ``signoff/pending``.
+   * - R14
+     - serious
+     - A model built on the static sweep and ideal DAC levels misses model_match. The stage's DAC
+       levels are 0.1% off ideal (0.6 mV a code step at the output at tt, from a least-squares
+       fit of the ramp with one offset per code), which alone takes 1.35 mV rms of the 2 mV.
+     - The model takes the DAC and dither weights from a short stage run at the corner.
+     - Model, not built yet: model_match.residue_rms_mv.
+   * - R15
+     - minor
+     - The noise bench read G = 4.68 at ss_cold against 4.39 in stage_ramp, so the
+       input-referred noise that the model takes would be scaled by the wrong gain. The 1e12 ohm
+       resistors that held the floating top plates for .op let leakage set them at 0.907 V
+       instead of the stage's 1.041 V, with the tail cascode out of saturation.
+     - The bench reads the top plates' common mode at 94 ns of a three-conversion transient in
+       the same deck and holds them there through 1e9 H inductors for the phi2 runs. It prints
+       top_cm_v, beta, amp_gain and gain.
+     - noise.gain against stage_ramp.gain at five corners, within 0.3% (design notes). The bench
+       fails when its phi2 operating point is more than 1 mV off the transient's common mode.
+   * - R16
+     - minor
+     - comp_trip runs at reltol 1e-3 against the project's 1e-4. The two were shown equal on two
+       mismatch samples at tt only, while the largest error is at ss_hot.
+     - Both tolerances were run at ss_hot on the nominal sample and two mismatch samples. All 21
+       trips agreed within one 0.5 mV step (8 differed by one step, each time closer to
+       mid-scale at 1e-3), so 1e-3 stays, at 19 to 23 CPU-s a sample against 43 to 45.
+     - comp_error at five corners with 30 samples.
+   * - R17
+     - serious
+     - "Sign LMS" without its update law can be built as sign-sign. With steps of 2^-22 for
+       2^19 samples and then 2^-26, alpha1 moves at most 0.148 in 2^21 samples, against the
+       0.255 needed from the 4/4.5 start at G = 3.5.
+     - The update of equations (3) and (5) of "A Low-Cost and Low-Latency Inter-Stage
+       Nonlinearity Error Calibration Algorithm for Pipelined ADCs": the dither's sign times the
+       error's value.
+     - Model and calibration logic, not built yet: model.converge_samples from both starts.
+   * - R18
+     - minor
+     - At ff_cold (G = 4.45) with 30 mV comparator errors, abs(alpha1 x D_RES) reaches 537 from
+       the 4/3.5 start, beyond the 9-bit LUT index. A wrapped index reads the entry for zero and
+       biases the alpha2 and alpha3 updates.
+     - The magnitude saturates at 511 in the model and the RTL.
+     - Model and calibration logic, not built yet: a model test at the largest residue and
+       cal_rtl.mismatches.
+   * - R19
+     - serious
+     - CI would take about 42 minutes. ``make check`` took about 28 minutes for the stage's
+       configuration: 15 for the rows on all 8 cores and 13 for the planted fault's rerun of the
+       12-minute stage ramp. The model benches, model_match, the flow and the drawn amplifier's
+       configuration add about 14 more.
+     - Faults are aimed at short benches (a model row sees swapped comparator taps in its own
+       trips), and the ramp's CPU time is kept down where accuracy allows.
+     - The CI wall time of each configuration, recorded with the results. The model, the flow and
+       the amplifier's configuration are not built yet, so only the stage's configuration is
+       timed today.

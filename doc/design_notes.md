@@ -93,13 +93,39 @@ phi2 sits near the 1.05 V at which the stack above was worked.
   largest step brought it to 57 strobes and about 20 CPU-s. The search also runs at
   reltol = 1e-3 against the project's 1e-4, because both gave the same trips within one 0.5 mV
   step on two mismatch samples at tt and 1e-3 takes less than half the CPU.
+- **Noise bench gain 4.68 at ss_cold against 4.39 in the stage.** The 1e12 ohm resistors that
+  held the floating top plates for .op let the node's leakage set their level, which was 0.907 V
+  at ss_cold instead of 1.1 V (0.967 V at tt, 1.200 V at ff_hot). At ss_cold the pair's sources
+  sat at 0.149 V with 43 mV across the tail cascode, and the amplifier gain read 5.16 against
+  4.87 at the stage's level. The top plates are now held by 1e9 H inductors, a DC short that
+  resonates near 6 Hz and adds no noise. Their reference is the common mode that a
+  three-conversion transient in the same deck reads at 94 ns. That level is 1.034 to 1.041 V
+  over the corners and lies within 0.1 mV of the top plates' common mode in a 6-cycle stage
+  transient at +100 mV input (tt and ss_cold). The post script fails if the phi2 operating point
+  is more than 1 mV off that level.
 
 ## Open observations
 
-- The noise bench, whose phi2 operating point holds the top plates at vcmx, reads a stage gain of
-  4.68 at ss_cold, while stage_ramp reads 4.39 (tt: 4.03 and 4.00). The likely cause is the
-  60 mV common-mode drop of the floating top plates in phi2, which takes headroom from the tails
-  at ss_cold. It has not been confirmed by a run.
+- Resolved: the noise bench read a stage gain of 4.68 at ss_cold against stage_ramp's 4.39. The
+  suspected cause, the 60 mV common-mode drop of the floating top plates in phi2, was refuted by a
+  run. With the top plates held at exactly vcmx (1.1 V) the bench reads 4.379 at ss_cold, and
+  moving them to the stage's level (1.041 V) raises G by about 0.5% only. The cause was the bench's own hold
+  (see the noise bench note under Failures and fixes). The bench now holds the stage's phi2
+  common mode, and its gain follows stage_ramp's within 0.3% at every corner. The table gives
+  `signoff sim signoff/nempipe.toml noise` at each corner on the schematic, against stage_ramp.gain
+  from the CI run in the README (schematic). Noise figures are .noise estimates.
+
+  | corner | top_cm_v (V) | noise.gain | stage_ramp.gain | ktc_uv | amp_uv | input_uv |
+  |---|---|---|---|---|---|---|
+  | tt | 1.038 | 4.005 | 4.005 | 115.2 | 195.5 | 226.9 |
+  | ss_cold | 1.041 | 4.402 | 4.391 | 94.4 | 183.2 | 206.1 |
+  | ss_hot | 1.035 | 3.496 | 3.497 | 136.3 | 220.0 | 258.8 |
+  | ff_cold | 1.039 | 4.451 | 4.451 | 97.6 | 185.1 | 209.3 |
+  | ff_hot | 1.034 | 3.512 | 3.518 | 139.7 | 220.6 | 261.1 |
+
+  The amplifier part at ss_cold rose from 161 uV to 183 uV with the corrected operating point.
+  The remaining differences, 0.25% at most, were not chased further, because the bench gives a
+  small-signal gain at zero input and stage_ramp a least-squares slope over the ramp.
 - The stage gain runs from 3.497 (ss_hot) to 4.451 (ff_cold), against 3.5 to 4.5. The amplifier
   gain moves by +-8% with gm x R, and beta moves from 0.82 to 0.91 mostly because the
   amplifier's input capacitance grows from 26 fF to 62 fF a side between the cold and hot
