@@ -32,5 +32,10 @@ pending:
 plots:
 	$(PYTHON) doc/plots.py
 
+# Outside CI: the 16 crossed corners, written into doc/design_notes.md
+.PHONY: crossed
+crossed: setup
+	$(PYTHON) benches/crossed.py
+
 clean:
 	rm -rf build
