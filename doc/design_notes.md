@@ -104,3 +104,53 @@ phi2 sits near the 1.05 V at which the stack above was worked.
   gain moves by +-8% with gm x R, and beta moves from 0.82 to 0.91 mostly because the
   amplifier's input capacitance grows from 26 fF to 62 fF a side between the cold and hot
   corners. Narrowing the spread is the next corner work.
+
+<!-- crossed corners: begin, written by make crossed -->
+## Crossed corners
+
+This section is written by `make crossed` (benches/crossed.py) and replaced on every run. The last
+run was on 2026-12-20 and took 15.5 min of wall time with two simulations at a time.
+
+The 16 crossings are the combinations of the specification's ranges: ss and ff, 1.62 and 1.98 V, -20
+and 85 C, and low and high resistors and capacitors together. Each one is reached from the locked
+corner with the same process and passives (ss_cold for ss with high R and C, ss_hot for ss with low,
+ff_cold and ff_hot likewise for ff), with the supply and temperature set by `signoff sim
+signoff/nempipe.toml BENCH --corner BASE --at vdd=V --at temp=T --samples 0`. Every figure comes
+from the schematic with estimated wire loads, at nominal devices (no mismatch), from one run each of
+amp_sweep, comp_trip and stage_short.
+
+A crossing fails where a bench does not run or a figure misses its specification row (HD2 and HD3 at
+most -44 dBc, stage gain 3.5 to 4.5, trip error at most 30 mV). It misses margin where HD2 or HD3
+lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch and the trip error at 3
+sigma, so these nominal runs show only the systematic part. The amplifier is symmetric at nominal
+devices, so its HD2 here is only the sweep's numerical floor.
+
+12 of 16 crossings meet every row and margin, and 2 fail.
+
+| process | supply (V) | temp (C) | R and C | a1 | a2 (1/V) | a3 (1/V^2) | HD2 (dBc) | HD3 (dBc) | output CM (V) | tail (uA) | trip errors 1 to 7 (mV) | worst trip (mV) | stage gain | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.62 | -20 | high | -4.8419 | -5.82e-08 | 6.844 | -186.9 | -54.0 | 0.787 | 100.8 | -1.25 -2.75 -1.75 -0.25 +2.25 +3.25 +1.25 | 3.25 | 4.386 | met |
+| ss | 1.62 | -20 | low | -4.4826 | 4.53e-08 | 6.040 | -188.4 | -54.4 | 0.987 | 102.2 | +1.75 +2.75 +2.25 -0.25 -2.75 -2.75 -1.75 | 2.75 | 3.692 | met |
+| ss | 1.62 | 85 | high | -4.5561 | 2.58e-07 | 14.174 | -173.4 | -47.2 | 0.734 | 101.6 | -2.25 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.101 | margin missed: HD3 -47.18 dBc above the -50 dBc margin. |
+| ss | 1.62 | 85 | low | -4.2475 | -8.66e-09 | 5.879 | -202.3 | -54.2 | 0.941 | 103.9 | +2.25 +3.25 +2.25 -0.25 -2.25 -2.75 -2.25 | 3.25 | 3.493 | **fails**: stage gain 3.493 below 3.5. |
+| ss | 1.98 | -20 | high | -4.9314 | 1.21e-07 | 3.898 | -180.8 | -59.1 | 1.147 | 100.8 | -1.25 -2.25 -1.75 +0.25 +2.25 +2.75 +1.75 | 2.75 | 4.479 | met |
+| ss | 1.98 | -20 | low | -4.5244 | 6.80e-07 | 5.643 | -165.0 | -55.1 | 1.347 | 102.3 | +2.25 +3.25 +2.75 -0.25 -2.75 -3.25 -2.25 | 3.25 | 3.732 | met |
+| ss | 1.98 | 85 | high | -4.7168 | 1.82e-06 | 3.960 | -156.8 | -58.6 | 1.094 | 101.7 | -2.25 -3.25 -1.75 +0.25 +2.25 +3.25 +2.25 | 3.25 | 4.269 | met |
+| ss | 1.98 | 85 | low | -4.3119 | -8.72e-07 | 4.970 | -162.4 | -55.8 | 1.301 | 104.0 | +2.75 +3.75 +2.25 -0.25 -2.25 -3.25 -2.75 | 3.75 | 3.550 | met |
+| ff | 1.62 | -20 | high | -4.8384 | -6.91e-11 | 7.854 | -245.4 | -52.8 | 0.784 | 100.0 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.340 | met |
+| ff | 1.62 | -20 | low | -4.4821 | 5.51e-08 | 6.230 | -186.7 | -54.2 | 0.993 | 100.2 | +1.25 +1.25 +1.25 +0.25 -1.25 -1.25 -1.25 | 1.25 | 3.658 | met |
+| ff | 1.62 | 85 | high | -4.5362 | 2.25e-07 | 19.006 | -174.6 | -44.6 | 0.734 | 100.5 | -2.75 -3.75 -2.75 +0.25 +2.75 +4.25 +2.75 | 4.25 | 4.036 | margin missed: HD3 -44.59 dBc above the -50 dBc margin. |
+| ff | 1.62 | 85 | low | -4.2389 | 7.42e-08 | 6.168 | -183.7 | -53.8 | 0.950 | 101.5 | +1.25 +1.75 +1.25 -0.25 -1.25 -1.25 -1.25 | 1.75 | 3.454 | **fails**: stage gain 3.454 below 3.5. |
+| ff | 1.98 | -20 | high | -4.9399 | 1.52e-08 | 3.955 | -198.8 | -59.0 | 1.144 | 100.0 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.447 | met |
+| ff | 1.98 | -20 | low | -4.5267 | -1.11e-10 | 5.778 | -240.8 | -54.9 | 1.353 | 100.2 | +1.75 +1.75 +1.25 +0.25 -1.25 -1.75 -1.25 | 1.75 | 3.699 | met |
+| ff | 1.98 | 85 | high | -4.7199 | 5.86e-07 | 4.106 | -166.6 | -58.2 | 1.094 | 100.6 | -2.75 -3.75 -2.25 +0.25 +2.75 +4.25 +2.75 | 4.25 | 4.234 | met |
+| ff | 1.98 | 85 | low | -4.3070 | 7.53e-09 | 5.138 | -203.7 | -55.5 | 1.310 | 101.6 | +1.75 +1.75 +1.25 -0.25 -1.25 -1.75 -1.75 | 1.75 | 3.514 | met |
+
+Extremes over the crossings that ran:
+
+- highest HD2 (dBc): -156.8 (ss_1.98v_85c_high)
+- highest HD3 (dBc): -44.59 (ff_1.62v_85c_high)
+- lowest stage gain: 3.454 (ff_1.62v_85c_low)
+- highest stage gain: 4.479 (ss_1.98v_-20c_high)
+- largest trip error (mV): 4.25 (ff_1.62v_85c_high)
+<!-- crossed corners: end -->
