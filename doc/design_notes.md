@@ -104,6 +104,57 @@ phi2 sits near the 1.05 V at which the stack above was worked.
   transient at +100 mV input (tt and ss_cold). The post script fails if the phi2 operating point
   is more than 1 mV off that level.
 
+## Gain spread
+
+The first stage ran its gain from 3.497 (ss_hot) to 4.451 (ff_cold) in stage_ramp, a ratio of 1.273
+against the 1.286 that 3.5 to 4.5 allows. We split it into the amplifier and the DAC's share before
+changing anything. The amplifier's a1 from amp_sweep ran from -4.2475 (ss_hot) to -4.9399 (ff_cold),
+a ratio of 1.163, and G / abs(a1) gave beta from 0.82 to 0.91.
+
+- **beta followed the MIM corner twice.** One 2.64 um MIM unit is 15.57 fF at tt, 18.56 fF with high
+  C and 12.93 fF with low C (AC run of one unit at 10 MHz), so C_T moves by 18% against MOS parasitics
+  that do not. The MIM neutralisation capacitors moved with it, and they cancel (A - 1) times their
+  value. The amplifier's input capacitance was therefore 26 fF at ss_cold and 62 fF at ss_hot (10 MHz
+  AC, input common mode 1.04 V). Without neutralisation it is 111 to 120 fF, and 58 to 63 fF with the
+  outputs held, which puts the pair's Cgd near 12 fF a side.
+- **gm x R_S followed temperature and the resistor corner.** With the tail fixed by iref, gm/I_D falls
+  from cold to hot while R_S goes from high R at -20 C to low R at 85 C (325 ohm/sq moves by +45 and
+  -48 ohm/sq), so x = gm R_S / 2 moves by about 1.7 times between the ends.
+
+Attempts, each on the schematic:
+
+1. Off NMOS devices (W = 45 um, L = 0.15 um, drain and source on the opposite output) replaced the
+   MIM neutralisation, and bias_mirror copied a Widlar current (xm1 2/1, xm2 8/1, R_E 48 kohm, PMOS
+   fold at L = 1 um) into the reference stack, so the tail rises with T and falls with R. The input
+   capacitance stayed between 46 and 50 fF over the five corners, and a 10-level short stage
+   transient gave G from 3.767 (ff_hot) to 4.165 (ss_cold), a ratio of 1.106. It failed on matching.
+   amp_sweep at ss_hot with 20 mismatch samples gave a tail of 111 to 143 uA and HD3 of -43.2 dBc at
+   sample 17, because the small Widlar and fold devices set the tail to 6% rms while the nominal ss_hot
+   tail (130 uA) already used most of the drain headroom at 1.62 V.
+2. The Widlar pair went to L = 4 um (xm1 4/4, xm2 8/4, ratio 2) and the fold to L = 8 um. xm1 now runs
+   in moderate inversion, which compensates less, so the ss_hot tail sits near 110 uA. The tail's
+   spread over mismatch fell to 3% rms at ss_hot, and the same short transient gave G from 3.640
+   (ss_hot) to 4.147 (ff_cold). Analog power at tt was 237.4 uW (`signoff sim ... power`), too close to
+   the 240 uW that we keep as margin.
+3. The tail was cut to about 95 uA at tt (R_E 69 kohm) with R_S and R_L raised by 10%, which keeps x
+   and A. R_L was then trimmed to centre the ends of the spread on the row's geometric centre.
+
+The result, from `signoff sim signoff/nempipe.toml stage_short` and `amp_sweep` on the schematic
+(nominal devices, amp_sweep at vcmx):
+
+| corner | stage_short.gain | amp_sweep a1 | amp_sweep tail (uA) | amp_sweep HD3 (dBc) |
+|---|---|---|---|---|
+| tt | 4.068 | -4.724 | 95.1 | -56.7 |
+| ss_cold | 4.162 | -4.758 | 78.3 | -55.0 |
+| ss_hot | 3.742 | -4.441 | 109.0 | -52.8 |
+| ff_cold | 4.222 | -4.812 | 77.1 | -56.5 |
+| ff_hot | 3.831 | -4.562 | 109.0 | -57.6 |
+
+The ratio is now 1.128, with 6.9% to the low limit and 6.6% to the high one. amp_sweep at ss_hot with
+20 mismatch samples gives HD3 of -51.6 dBc at worst, and `signoff sim ... power` at tt gives 222.2 uW
+analog. The bias takes 19 uA at tt (iref, 2.3 uA in the Widlar branch and 6.9 uA in the stack)
+against 10 uA before.
+
 ## Open observations
 
 - Resolved: the noise bench read a stage gain of 4.68 at ss_cold against stage_ramp's 4.39. The
@@ -126,10 +177,8 @@ phi2 sits near the 1.05 V at which the stack above was worked.
   The amplifier part at ss_cold rose from 161 uV to 183 uV with the corrected operating point.
   The remaining differences, 0.25% at most, were not chased further, because the bench gives a
   small-signal gain at zero input and stage_ramp a least-squares slope over the ramp.
-- The stage gain runs from 3.497 (ss_hot) to 4.451 (ff_cold), against 3.5 to 4.5. The amplifier
-  gain moves by +-8% with gm x R, and beta moves from 0.82 to 0.91 mostly because the
-  amplifier's input capacitance grows from 26 fF to 62 fF a side between the cold and hot
-  corners. Narrowing the spread is the next corner work.
+- The noise table above was run before the gain-spread change below, on the earlier bias and
+  neutralisation.
 
 <!-- crossed corners: begin, written by make crossed -->
 ## Crossed corners
