@@ -35,11 +35,15 @@ def main():
     # FIGURES
     gain, offset = stage.fit_gain(vin, code, bits, residue)
     amplifier_input = stage.amplifier_input(vin, code, bits)
+    reasons = stage.bad_sample_reasons(vin, code, bits, residue, gain)
+    for index, found in reasons.items():
+        print(f"bad sample {index}: vin {vin[index]:+.4f} V, " + ", ".join(found))
     print(f"gain = {gain:.6g}")
     print(f"offset_v = {offset:.6g}")
     print(f"input_min_mv = {1e3 * amplifier_input.min():.3f}")
     print(f"input_max_mv = {1e3 * amplifier_input.max():.3f}")
     print(f"residue_peak_v = {stage.residue_peak(residue):.6g}")
+    print(f"bad_samples = {len(reasons)}")
 
 
 if __name__ == "__main__":
