@@ -1,6 +1,7 @@
 gmr_amp static transfer sweep with tails on
 
 .include benches/levels.sp
+.include cells/bias_mirror.sp
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
