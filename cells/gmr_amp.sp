@@ -68,10 +68,4 @@ xi2p phi2b phi2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xi3n phi2d phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 20 um of switch gate
 xi3p phi2d phi2b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 20 um of switch gate
 
-* WIRING
-cw_outp outp vss 15f $ wire load estimate
-cw_outn outn vss 15f $ wire load estimate
-cw_inp inp vss 5f $ wire load estimate
-cw_inn inn vss 5f $ wire load estimate
-
 .ends gmr_amp

@@ -1,0 +1,485 @@
+import argparse
+import os
+
+import klayout.db as db
+
+# DEVICE SIZES (um), as in cells/gmr_amp.sp
+PAIR_W, PAIR_L = 12.0, 0.3
+DEGEN_W, DEGEN_L = 2.0, 3.85
+LOAD_W, LOAD_L = 2.0, 44.7
+NEUTRAL_W, NEUTRAL_L = 3.0, 3.0
+SWITCH_W, SWITCH_L = 10.0, 0.15
+CASCODE_W, CASCODE_L = 20.0, 0.3
+TAIL_W, TAIL_L = 4.0, 0.5
+TAIL_UNITS = 10                  # a side, even: units share drains in pairs
+RESET_W, RESET_L = 2.0, 0.15
+INVERTER_L = 0.15
+INVERTERS = {                    # output: (input, nmos w, pmos w)
+    "phi1b": ("phi1", 1.0, 2.0),
+    "phi2b": ("phi2", 1.0, 2.0),
+    "phi2d": ("phi2b", 2.0, 4.0),
+}
+
+# PLACEMENT (um)
+PAIR_GAP = 0.72                  # between pair islands
+CHANNEL = 2.1                    # between pair rows, holds the gate buses
+RING_CLEAR = 0.9                 # pair diffusion to guard ring
+RES_GAP = 0.5                    # poly gap inside a resistor group
+TRUNK = 0.5                      # met3 trunk width
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {  # layer below: cut, size, space, enclosure below, enclosure above
+    "li": ("mcon", 0.17, 0.19, 0.0, 0.075),
+    "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
+    "met2": ("via2", 0.2, 0.2, 0.085, 0.065),
+    "met3": ("via3", 0.2, 0.2, 0.09, 0.065),
+}
+GRID = 0.005
+SD = 0.29                        # contacted source or drain
+ENDCAP = 0.13
+RES_HEAD = 2.08                  # resistor poly beyond its body
+RES_SLOT = 2.0                   # resistor contact length
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.trans = db.DCplxTrans()
+
+    def frame(self, x=0.0, y=0.0, turned=False):
+        """Local frame for the next shapes; turned puts a local vertical device on its side."""
+        self.trans = db.DCplxTrans(1, 90 if turned else 0, False, snap(x), snap(y))
+
+    def at(self, x, y):
+        point = self.trans * db.DPoint(x, y)
+        return point.x, point.y
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(self.trans * db.DBox(x0, y0, x1, y1))
+
+    def wire(self, layer, x0, y0, x1, y1, width):
+        """Straight horizontal or vertical wire between two centre points."""
+        half = width / 2
+        if abs(y1 - y0) < 1e-6:
+            self.box(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        else:
+            self.box(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+
+    def label(self, layer, text, x, y):
+        point = self.trans * db.DPoint(snap(x), snap(y))
+        self.cell.shapes(self.index[layer + "_label"]).insert(db.DText(text, point.x, point.y))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        sx = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+        sy = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+    def via(self, lower, upper, x, y, count=1):
+        """Stacked cuts from lower to upper metal at (x, y), with a pad on every level."""
+        for level in METALS[METALS.index(lower):METALS.index(upper)]:
+            cut, size, space, below, above = CUTS[level]
+            width = count * size + (count - 1) * space
+            self.cuts(cut, x - width / 2, y - size / 2, x + width / 2, y + size / 2, size, space)
+            upper_layer = METALS[METALS.index(level) + 1]
+            low_x, low_y = width / 2 + below, size / 2 + below
+            if level == "li":
+                low_y = max(low_y, 0.17)
+            self.box(level, x - low_x, y - low_y, x + low_x, y + low_y)
+            minimum = 0.26 if upper_layer in ("met3", "met4") else 0.16
+            up_x, up_y = max(width / 2 + above, minimum), max(size / 2 + above, minimum)
+            if upper_layer == "met1":
+                up_y = max(up_y, 0.145)
+            self.box(upper_layer, x - up_x, y - up_y, x + up_x, y + up_y)
+
+    # DEVICES
+    def fet(self, x0, y, w, l, count, pmos=False, metal=True):
+        """Gates on one diffusion from x0, which spans y to y + w. Returns (source/drain x, gate x)."""
+        pitch = l + SD
+        x1 = x0 + count * pitch + SD
+        self.box("diff", x0, y, x1, y + w)
+        self.box("psdm" if pmos else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
+        sd_x = [x0 + SD / 2 + k * pitch for k in range(count + 1)]
+        gate_x = [x0 + SD + l / 2 + k * pitch for k in range(count)]
+        for gx in gate_x:
+            self.box("poly", gx - l / 2, y - ENDCAP, gx + l / 2, y + w + ENDCAP)
+        for sx in sd_x:
+            self.cuts("licon", sx - 0.085, y + 0.1, sx + 0.085, y + w - 0.1, 0.17, 0.17)
+            self.box("li", sx - 0.085, y, sx + 0.085, y + w)
+            if metal:
+                self.cuts("mcon", sx - 0.085, y + 0.12, sx + 0.085, y + w - 0.12, 0.17, 0.19)
+                self.box("met1", sx - 0.115, y + 0.05, sx + 0.115, y + w - 0.05)
+        return sd_x, gate_x
+
+    def gate_head(self, gx, l, edge, up, pad=(-0.165, 0.165), metal_x=None, pdiff=False):
+        """Poly contact beyond a diffusion edge with a li pad spanning gx + pad. Returns its centre y."""
+        sign = 1 if up else -1
+        head = max(l, 0.33)
+        neck = 0.16 if pdiff else 0.11                    # contact to p+ diffusion needs 0.235
+        self.box("poly", gx - l / 2, edge, gx + l / 2, edge + sign * neck)
+        self.box("poly", gx - head / 2, edge + sign * neck, gx + head / 2, edge + sign * (neck + 0.33))
+        yc = edge + sign * (neck + 0.165)
+        self.box("licon", gx - 0.085, yc - 0.085, gx + 0.085, yc + 0.085)
+        self.box("npc", gx - 0.185, yc - 0.185, gx + 0.185, yc + 0.185)
+        self.box("li", gx + pad[0], yc - 0.085, gx + pad[1], yc + 0.085)
+        if metal_x is not None:
+            self.box("mcon", metal_x - 0.085, yc - 0.085, metal_x + 0.085, yc + 0.085)
+            self.box("met1", metal_x - 0.165, yc - 0.145, metal_x + 0.165, yc + 0.145)
+        return yc
+
+    def tap(self, x0, y0, x1, y1, ntap=False, metal=True):
+        self.box("tap", x0, y0, x1, y1)
+        self.box("nsdm" if ntap else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+        self.box("li", x0, y0, x1, y1)
+        if metal:
+            self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+            self.box("met1", x0, y0, x1, y1)
+
+    def res_implants(self, x0, y0, x1, y1):
+        """rpm, psdm and npc over a group of resistors whose poly spans the box."""
+        self.box("rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        self.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+        self.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+
+    def resistor(self, x, y, w, l):
+        """res_high_po with its body centred on x from y to y + l. Returns its two contact centres."""
+        self.box("poly", x - w / 2, y - RES_HEAD, x + w / 2, y + l + RES_HEAD)
+        self.box("polyres", x - w / 2, y, x + w / 2, y + l)
+        slots = max(1, int((w - 0.35) / 0.71) + 1)
+        span = (slots - 1) * 0.71
+        ends = []
+        for low, high in ((y - RES_SLOT, y), (y + l, y + l + RES_SLOT)):
+            for k in range(slots):
+                sx = x - span / 2 + k * 0.71
+                self.box("licon", sx - 0.095, low, sx + 0.095, high)
+            self.box("li", x - w / 2, low - 0.08, x + w / 2, high + 0.08)
+            self.cuts("mcon", x - w / 2 + 0.06, low + 0.03, x + w / 2 - 0.06, high - 0.03, 0.17, 0.19)
+            self.box("met1", x - w / 2 + 0.02, low, x + w / 2 - 0.02, high)
+            ends.append((x, (low + high) / 2))
+        return ends
+
+    def mim(self, x0, y0, w, l):
+        """cap_mim_m3_1 from (x0, y0): met4 on the top plate, met3 is the bottom plate."""
+        self.box("capm", x0, y0, x0 + w, y0 + l)
+        self.box("met3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+        self.cuts("via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
+        self.box("met4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
+
+
+def build():
+    cv = Canvas("gmr_amp")
+    island = PAIR_L + 2 * SD
+    pitch = island + PAIR_GAP
+    ring_in = 2.5 * pitch + island / 2 + RING_CLEAR
+    ring_out = ring_in + 0.5
+    trunk_s = ring_out + 0.6 + TRUNK / 2                  # sp, sn
+    trunk_o = trunk_s + TRUNK + 0.6                       # outp, outn
+    capm_in = trunk_o + TRUNK / 2 + 1.4                   # neutralisation capm, inner edge
+    stack_x = capm_in + NEUTRAL_W + 1.7                   # input via stack to met4
+    tail_count = 2 * TAIL_UNITS + 2
+    tail_width = tail_count * (TAIL_L + SD) + SD
+    half = max(LOAD_L / 2 + RES_HEAD + 1.5, stack_x + 2.0, CASCODE_W / 2 + 2.0, tail_width / 2 + 2.0,
+               SWITCH_W + 2.5)
+    edge_left, edge_right = -half + 0.5, half - 0.5       # phi2d down the left, vss strap on the right
+    assert TAIL_UNITS % 2 == 0, "tail units pair up on shared drains"
+
+    # VSS RAIL
+    cv.tap(-half, 0.0, half, 0.6)
+    cv.label("met1", "vss", 0.0, 0.3)
+    cv.via("met1", "met2", edge_right, 0.3)
+
+    # TAILS
+    # Units pair up on shared drains in the order a b b a a b b a ..., with a dummy at each end.
+    yt = 1.5
+    sd_x, gate_x = cv.fet(-tail_width / 2, yt, TAIL_W, TAIL_L, tail_count)
+    sides = ["a" if ((k + 1) // 2) % 2 == 0 else "b" for k in range(TAIL_UNITS)]
+    bus_y = {"b": yt + 0.3 * TAIL_W, "a": yt + 0.7 * TAIL_W}
+    for k, sx in enumerate(sd_x):
+        if k % 2 == 1 or k in (0, tail_count):
+            cv.box("met1", sx - 0.115, 0.3, sx + 0.115, yt + 0.05)
+        else:
+            side = sides[k // 2 - 1]
+            cv.via("met1", "met2", sx, bus_y[side])
+    for gx in gate_x[1:-1]:
+        head_y = cv.gate_head(gx, TAIL_L, yt + TAIL_W, True, metal_x=gx)
+    cv.box("met1", gate_x[1] - 0.165, head_y - 0.145, gate_x[-2] + 0.165, head_y + 0.145)
+    cv.label("met1", "vbn", gate_x[1], head_y)
+    for k in (0, tail_count - 1):
+        cv.gate_head(gate_x[k], TAIL_L, yt, False, metal_x=gate_x[k])
+        cv.box("met1", sd_x[k] - 0.115, 0.3, sd_x[k + 1] + 0.115, yt - 0.13)
+    reach = min(CASCODE_W, tail_width) / 2 - 0.6
+    drains = {side: [sd_x[2 * j + 2] for j in range(TAIL_UNITS) if sides[j] == side] for side in "ab"}
+    cv.wire("met2", -reach, bus_y["a"], max(drains["a"]), bus_y["a"], 0.5)
+    cv.wire("met2", min(drains["b"]), bus_y["b"], reach, bus_y["b"], 0.5)
+
+    # CASCODES
+    # Turned on their side and stacked, cascode b below a; the source is the lower strip.
+    top_tails = head_y + 0.145
+    casc_h = 2 * SD + CASCODE_L
+    y_cb = top_tails + 0.9
+    y_ca = y_cb + casc_h + 0.8
+    strips = {}
+    heads = []
+    for side, y0 in (("b", y_cb), ("a", y_ca)):
+        cv.frame(0.0, y0, turned=True)
+        sd, gx = cv.fet(0.0, -CASCODE_W / 2, CASCODE_W, CASCODE_L, 1)
+        yc = cv.gate_head(gx[0], CASCODE_L, CASCODE_W / 2, True, metal_x=gx[0])
+        heads.append(cv.at(gx[0], yc))
+        strips[side] = (y0 + sd[0], y0 + sd[1])
+    cv.frame()
+    cv.wire("met1", heads[0][0], heads[0][1], heads[1][0], heads[1][1], 0.3)
+    cv.label("met1", "vbc", *heads[0])
+    cv.wire("met2", -reach, bus_y["a"], -reach, strips["a"][0], 0.5)
+    cv.via("met1", "met2", -reach, strips["a"][0])
+    cv.via("met2", "met3", reach, bus_y["b"])
+    cv.wire("met3", reach, bus_y["b"], reach, strips["b"][0], 0.5)
+    cv.via("met1", "met3", reach, strips["b"][0])
+
+    # SERIES SWITCHES
+    # One poly gate runs through both switches, fed with phi2d at each end.
+    y_sw = y_ca + casc_h + 1.6
+    middle = 1.0
+    cv.frame(0.0, y_sw, turned=True)
+    sd_a, gx = cv.fet(0.0, middle / 2, SWITCH_W, SWITCH_L, 1)
+    sd_b, _ = cv.fet(0.0, -middle / 2 - SWITCH_W, SWITCH_W, SWITCH_L, 1)
+    cv.box("poly", gx[0] - SWITCH_L / 2, -middle / 2, gx[0] + SWITCH_L / 2, middle / 2)
+    ends = [cv.at(gx[0], cv.gate_head(gx[0], SWITCH_L, middle / 2 + SWITCH_W, True, metal_x=gx[0])),
+            cv.at(gx[0], cv.gate_head(gx[0], SWITCH_L, -middle / 2 - SWITCH_W, False, metal_x=gx[0]))]
+    cv.frame()
+    sw_bottom, sw_top = y_sw + sd_a[0], y_sw + sd_a[1]
+    x_swa, x_swb = -(middle + SWITCH_W) / 2, (middle + SWITCH_W) / 2
+    for x, cascode in ((x_swa, strips["a"][1]), (x_swb, strips["b"][1])):
+        cv.wire("met2", x, cascode, x, sw_bottom, 0.5)
+        cv.via("met1", "met2", x, cascode)
+        cv.via("met1", "met2", x, sw_bottom)
+    phi2d_y = y_ca + casc_h + 0.8
+    cv.wire("met3", edge_left, phi2d_y, ends[1][0], phi2d_y, 0.4)
+    cv.via("met2", "met3", edge_left, phi2d_y)
+    for x, y in ends:
+        cv.wire("met1", x, y, x, phi2d_y, 0.3)
+        cv.via("met1", "met3", x, phi2d_y)
+
+    # DEGENERATION
+    # dummy, a, b, dummy; the lower ends of a and b meet at sm
+    res_pitch = DEGEN_W + RES_GAP
+    yd = y_sw + 2 * SD + SWITCH_L + 0.8 + 0.2 + RES_HEAD
+    degen = [cv.resistor((k - 1.5) * res_pitch, yd, DEGEN_W, DEGEN_L) for k in range(4)]
+    cv.res_implants(-1.5 * res_pitch - DEGEN_W / 2, yd - RES_HEAD, 1.5 * res_pitch + DEGEN_W / 2,
+                    yd + DEGEN_L + RES_HEAD)
+    cv.wire("met1", degen[1][0][0], degen[1][0][1], degen[2][0][0], degen[2][0][1], 1.0)
+    for k in (0, 3):
+        (x, y_low), (_, y_high) = degen[k]
+        outer = x + (DEGEN_W / 2 - 0.17) * (1 if k == 3 else -1)
+        cv.wire("met1", outer, y_low, outer, y_high, 0.3)
+    degen_top = yd + DEGEN_L + RES_HEAD
+
+    # PAIR
+    # Two rows, a b b a over b a a b, dummies at both ends. Sources on the left of each unit.
+    ring_y0 = degen_top + 0.2 + 0.8
+    y1 = ring_y0 + 0.5 + RING_CLEAR
+    y2 = y1 + PAIR_W + CHANNEL
+    ring_y1 = y2 + PAIR_W + RING_CLEAR + 0.5
+    rows = [(y1, "dabbad", True), (y2, "dbaabd", False)]
+    track = {"inp": y1 + PAIR_W + 0.75, "inn": y1 + PAIR_W + 1.35}
+    buses = {}
+    for row, (y0, order, heads_up) in enumerate(rows):
+        nets = ["outp", "outn", "sp", "sn"] if row == 0 else ["sn", "sp", "outn", "outp"]
+        for k, net in enumerate(nets):
+            buses.setdefault(net, []).append(y0 + PAIR_W * (k + 0.5) / 4)
+        inner = y0 + PAIR_W if heads_up else y0
+        outer = y0 if heads_up else y0 + PAIR_W
+        for i, unit in enumerate(order):
+            gx = (i - 2.5) * pitch
+            x0 = gx - island / 2
+            sd, _ = cv.fet(x0, y0, PAIR_W, PAIR_L, 1, metal=unit != "d")
+            if unit == "d":
+                cv.gate_head(gx, PAIR_L, outer, not heads_up, pad=(-island / 2, island / 2))
+                ring_edge = ring_y0 + 0.5 if heads_up else ring_y1 - 0.5
+                cv.box("li", x0, ring_edge, x0 + island, outer)
+                continue
+            source, drain = ("sp", "outp") if unit == "a" else ("sn", "outn")
+            cv.via("met1", "met2", sd[0], buses[source][row])
+            cv.via("met1", "met2", sd[1], buses[drain][row])
+            net = "inp" if unit == "a" else "inn"
+            yc = cv.gate_head(gx, PAIR_L, inner, heads_up, pad=(-0.4, 0.4))
+            lane = gx - 0.315 if heads_up else gx + 0.315
+            cv.box("li", lane - 0.085, yc, lane + 0.085, track[net] + (0.085 if heads_up else -0.085))
+            cv.box("mcon", lane - 0.085, track[net] - 0.085, lane + 0.085, track[net] + 0.085)
+    cv.tap(-ring_out, ring_y0, ring_out, ring_y0 + 0.5, metal=False)
+    cv.tap(-ring_out, ring_y1 - 0.5, ring_out, ring_y1, metal=False)
+    cv.tap(-ring_out, ring_y0 + 0.5, -ring_in, ring_y1 - 0.5, metal=False)
+    cv.tap(ring_in, ring_y0 + 0.5, ring_out, ring_y1 - 0.5, metal=False)
+    for k in (0, 3):
+        x = degen[k][1][0]
+        cv.box("li", x - DEGEN_W / 2, degen[k][1][1], x + DEGEN_W / 2, ring_y0 + 0.25)
+
+    # ring to the vss strap
+    ring_tie = ring_y0 + 0.25
+    cv.box("mcon", ring_in + 0.165, ring_tie - 0.085, ring_in + 0.335, ring_tie + 0.085)
+    cv.wire("met1", ring_in + 0.25, ring_tie, edge_right, ring_tie, 0.3)
+    cv.via("met1", "met2", edge_right, ring_tie)
+
+    # gate buses leave sideways: inp to the right, inn to the left
+    lane_x = 1.5 * pitch + 0.315
+    cv.wire("met1", -lane_x, track["inp"], stack_x, track["inp"], 0.3)
+    cv.wire("met1", -stack_x, track["inn"], lane_x, track["inn"], 0.3)
+    cv.label("met1", "inp", stack_x, track["inp"])
+    cv.label("met1", "inn", -stack_x, track["inn"])
+
+    # source and drain buses, then the met3 trunks at each side
+    trunk_x = {"sp": -trunk_s, "sn": trunk_s, "outp": -trunk_o, "outn": trunk_o}
+    for net, ys in buses.items():
+        units = [(i - 2.5) * pitch for i in range(6)]
+        for y in ys:
+            cv.wire("met2", trunk_x[net], y, -trunk_x[net] * 2.5 * pitch / abs(trunk_x[net]), y, 0.5)
+            cv.via("met2", "met3", trunk_x[net], y)
+
+    # NEUTRALISATION
+    # inp reaches the top plate of the capacitor on outn, inn the one on outp
+    channel_y = y1 + PAIR_W + CHANNEL / 2
+    cap_y = channel_y - NEUTRAL_L / 2
+    # The bottom plate stays one rectangle out to the trunk; Magic wants other met3 1.34 from capm.
+    for sign, top in ((1, "inp"), (-1, "inn")):
+        x0 = capm_in if sign > 0 else -(capm_in + NEUTRAL_W)
+        cv.mim(x0, cap_y, NEUTRAL_W, NEUTRAL_L)
+        cv.box("met3", sign * trunk_o, cap_y - 0.2, sign * capm_in, cap_y + NEUTRAL_L + 0.2)
+        cv.via("met1", "met4", sign * stack_x, track[top])
+        cv.wire("met4", sign * (capm_in + NEUTRAL_W / 2), track[top], sign * stack_x, track[top], 0.6)
+
+    # trunks: sources down to the switches and the degeneration, outputs up to the loads
+    sp_y = degen[1][1][1]
+    for sign, source, resistor in ((-1, "sp", 1), (1, "sn", 2)):
+        x = trunk_x[source]
+        cv.wire("met3", x, sw_top, x, max(buses[source]), TRUNK)
+        cv.via("met1", "met3", x, sw_top)
+        cv.via("met1", "met2", degen[resistor][1][0], sp_y)
+        cv.wire("met2", x, sp_y, degen[resistor][1][0], sp_y, 0.5)
+        cv.via("met2", "met3", x, sp_y)
+
+    # CLOCK BUFFERS AND RESET
+    band_y = ring_y1 + 1.0
+    cv.tap(-half, band_y, half, band_y + 0.5)
+    cv.via("met1", "met2", edge_right, band_y + 0.25)
+    widest_n = max(wn for _, wn, _ in INVERTERS.values())
+    widest_p = max(max(wp for _, _, wp in INVERTERS.values()), RESET_W)
+    n_top = band_y + 0.5 + 0.6 + widest_n
+    p_bottom = n_top + 1.4
+    ntap_y = p_bottom + widest_p + 0.6
+    cv.tap(-half + 0.3, ntap_y, half - 0.3, ntap_y + 0.5, ntap=True)
+    cv.box("nwell", -half, p_bottom - 0.6, half, ntap_y + 0.5 + 0.3)
+    in_y = n_top + 0.275
+    rst_y = p_bottom - 0.325
+
+    def inverter(gx, output, mirrored):
+        source_side = 1 if mirrored else 0
+        _, wn, wp = INVERTERS[output]
+        sd_n, _ = cv.fet(gx - INVERTER_L / 2 - SD, n_top - wn, wn, INVERTER_L, 1)
+        sd_p, _ = cv.fet(gx - INVERTER_L / 2 - SD, p_bottom, wp, INVERTER_L, 1, pmos=True)
+        cv.box("poly", gx - INVERTER_L / 2, n_top, gx + INVERTER_L / 2, p_bottom)
+        pad_x = gx + (0.45 if mirrored else -0.45)
+        cv.gate_head(gx, INVERTER_L, n_top, True, pad=(-0.615, 0.165) if not mirrored else (-0.165, 0.615),
+                     metal_x=pad_x)
+        cv.box("met1", sd_n[source_side] - 0.115, band_y + 0.25, sd_n[source_side] + 0.115, n_top - wn + 0.05)
+        cv.box("met1", sd_p[source_side] - 0.115, p_bottom + wp - 0.05, sd_p[source_side] + 0.115, ntap_y + 0.25)
+        drain = sd_n[1 - source_side]
+        cv.box("met1", drain - 0.115, n_top - 0.05, drain + 0.115, p_bottom + 0.05)
+        return pad_x, drain
+
+    in3, out3 = inverter(-half + 3.0, "phi2d", True)
+    in2, out2 = inverter(-half + 5.0, "phi2b", True)
+    in1, out1 = inverter(-2.0, "phi1b", False)
+    cv.wire("met1", out2, in_y, in3, in_y, 0.29)
+    cv.wire("met1", out3, in_y, edge_left, in_y, 0.29)
+    cv.via("met1", "met2", edge_left, in_y)
+    cv.wire("met2", edge_left, in_y, edge_left, phi2d_y, 0.4)
+    cv.label("met1", "phi1", in1, in_y)
+    cv.label("met1", "phi2", in2, in_y)
+
+    sd_r, gx_r = cv.fet(-RESET_L / 2 - SD, p_bottom, RESET_W, RESET_L, 1, pmos=True)
+    cv.gate_head(gx_r[0], RESET_L, p_bottom, False, metal_x=gx_r[0], pdiff=True)
+    cv.wire("met1", out1, rst_y, gx_r[0], rst_y, 0.29)
+    for sx, net, y in zip(sd_r, ("outp", "outn"), (p_bottom + 0.3, p_bottom + RESET_W - 0.3)):
+        cv.via("met1", "met2", sx, y)
+        cv.wire("met2", sx, y, trunk_x[net], y, 0.4)
+        cv.via("met2", "met3", trunk_x[net], y)
+
+    # LOADS
+    # Laid along x and stacked dummy, a, b, dummy. a has outp at its left end, b has outn at its right end.
+    lower_tap = ntap_y + 0.5 + 0.3 + 0.8
+    cv.tap(-half, lower_tap, half, lower_tap + 0.5)
+    cv.via("met1", "met2", edge_right, lower_tap + 0.25)
+    y_load = lower_tap + 0.5 + 1.0 + 0.2 + LOAD_W / 2
+    load_pitch = LOAD_W + RES_GAP
+    ends = []
+    for k in range(4):
+        cv.frame(0.0, y_load + k * load_pitch, turned=True)
+        low, high = cv.resistor(0.0, -LOAD_L / 2, LOAD_W, LOAD_L)
+        ends.append((cv.at(*high), cv.at(*low)))               # (left, right)
+        if k == 0:
+            cv.res_implants(-LOAD_W / 2, -LOAD_L / 2 - RES_HEAD, 3 * load_pitch + LOAD_W / 2,
+                            LOAD_L / 2 + RES_HEAD)
+    cv.frame()
+    upper_tap = y_load + 3 * load_pitch + LOAD_W / 2 + 0.2 + 1.0
+    cv.tap(-half, upper_tap, half, upper_tap + 0.5)
+    cv.via("met1", "met2", edge_right, upper_tap + 0.25)
+    rail_y = upper_tap + 0.5 + 0.6
+    cv.box("met1", -half, rail_y, half, rail_y + 1.0)
+    cv.label("met1", "vdda", 0.0, rail_y + 0.5)
+    for k, tap_y in ((0, lower_tap), (3, upper_tap + 0.5)):
+        for x, y in ends[k]:
+            cv.box("met1", x - 0.5, tap_y, x + 0.5, y)
+
+    inner, outer = 0.5, 1.5
+    for sign, resistor, net in ((-1, 1, "outp"), (1, 2, "outn")):
+        x, y = ends[resistor][0 if sign < 0 else 1]
+        x_in = sign * (LOAD_L / 2 + inner)
+        cv.via("met1", "met3", x_in, y)
+        cv.wire("met3", x_in, y, x_in, lower_tap + 0.25, TRUNK)
+        cv.wire("met3", x_in, lower_tap + 0.25, trunk_x[net], lower_tap + 0.25, TRUNK)
+        cv.wire("met3", trunk_x[net], lower_tap + 0.25, trunk_x[net], min(buses[net]), TRUNK)
+        cv.label("met3", net, trunk_x[net], channel_y)
+    for sign, resistor in ((1, 1), (-1, 2)):
+        x, y = ends[resistor][1 if sign > 0 else 0]
+        x_out = sign * (LOAD_L / 2 + outer)
+        cv.wire("met2", x_out, ntap_y + 0.25, x_out, rail_y + 0.5, 0.5)
+        for level in (ntap_y + 0.25, y, rail_y + 0.5):
+            cv.via("met1", "met2", x_out, level)
+
+    # VSS STRAP
+    cv.wire("met2", edge_right, 0.3, edge_right, upper_tap + 0.25, 0.5)
+    return cv
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw gmr_amp.")
+    parser.add_argument("--out", default="build/gds/gmr_amp.gds")
+    parser.add_argument("--png", help="also write a picture of the cell")
+    args = parser.parse_args()
+    cv = build()
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+    cv.layout.write(args.out)
+
+
+if __name__ == "__main__":
+    main()
