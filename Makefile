@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim check build test signoff pending plots clean
+.PHONY: setup sim check build layout test signoff pending plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -9,11 +9,17 @@ setup:
 sim: setup
 	signoff sim signoff/nempipe.toml stage_ramp --corner tt
 
-check: setup build test signoff pending
+check: setup build layout test signoff pending
 
 build:
 	$(PYTHON) benches/gen_stimulus.py --out build/stimulus
 	diff -r build/stimulus benches/stimulus
+
+# The layout needs KLayout's Python module, which $(PYTHON_EXE) has and $(PYTHON) may not.
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	@"$(PYTHON_EXE)" -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module"; exit 1; }
+	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -29,7 +35,8 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-plots:
+plots: layout
+	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds --png doc/gmr_amp_layout.png
 	$(PYTHON) doc/plots.py
 
 clean:
