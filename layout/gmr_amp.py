@@ -16,10 +16,10 @@ TAIL_W, TAIL_L = 4.0, 0.5
 TAIL_UNITS = 10                  # a side, even: units share drains in pairs
 RESET_W, RESET_L = 2.0, 0.15
 INVERTER_L = 0.15
-INVERTERS = {                    # output: (input, nmos w, pmos w)
-    "phi1b": ("phi1", 1.0, 2.0),
-    "phi2b": ("phi2", 1.0, 2.0),
-    "phi2d": ("phi2b", 2.0, 4.0),
+INVERTERS = {                    # output: (nmos w, pmos w)
+    "phi1b": (1.0, 2.0),
+    "phi2b": (1.0, 2.0),
+    "phi2d": (2.0, 4.0),
 }
 
 # PLACEMENT (um)
@@ -236,8 +236,8 @@ def build():
         cv.box("met1", sd_x[k] - 0.115, 0.3, sd_x[k + 1] + 0.115, yt - 0.13)
     reach = min(CASCODE_W, tail_width) / 2 - 0.6
     drains = {side: [sd_x[2 * j + 2] for j in range(TAIL_UNITS) if sides[j] == side] for side in "ab"}
-    cv.wire("met2", -reach, bus_y["a"], max(drains["a"]), bus_y["a"], 0.5)
-    cv.wire("met2", min(drains["b"]), bus_y["b"], reach, bus_y["b"], 0.5)
+    cv.wire("met2", min(drains["a"] + [-reach]), bus_y["a"], max(drains["a"]), bus_y["a"], 0.5)
+    cv.wire("met2", min(drains["b"]), bus_y["b"], max(drains["b"] + [reach]), bus_y["b"], 0.5)
 
     # CASCODES
     # Turned on their side and stacked, cascode b below a; the source is the lower strip.
@@ -268,7 +268,7 @@ def build():
     middle = 1.0
     cv.frame(0.0, y_sw, turned=True)
     sd_a, gx = cv.fet(0.0, middle / 2, SWITCH_W, SWITCH_L, 1)
-    sd_b, _ = cv.fet(0.0, -middle / 2 - SWITCH_W, SWITCH_W, SWITCH_L, 1)
+    cv.fet(0.0, -middle / 2 - SWITCH_W, SWITCH_W, SWITCH_L, 1)
     cv.box("poly", gx[0] - SWITCH_L / 2, -middle / 2, gx[0] + SWITCH_L / 2, middle / 2)
     ends = [cv.at(gx[0], cv.gate_head(gx[0], SWITCH_L, middle / 2 + SWITCH_W, True, metal_x=gx[0])),
             cv.at(gx[0], cv.gate_head(gx[0], SWITCH_L, -middle / 2 - SWITCH_W, False, metal_x=gx[0]))]
@@ -307,7 +307,7 @@ def build():
     y2 = y1 + PAIR_W + CHANNEL
     ring_y1 = y2 + PAIR_W + RING_CLEAR + 0.5
     rows = [(y1, "dabbad", True), (y2, "dbaabd", False)]
-    track = {"inp": y1 + PAIR_W + 0.75, "inn": y1 + PAIR_W + 1.35}
+    track = {"inp": y1 + PAIR_W + 0.75, "inn": y2 - 0.75}
     buses = {}
     for row, (y0, order, heads_up) in enumerate(rows):
         nets = ["outp", "outn", "sp", "sn"] if row == 0 else ["sn", "sp", "outn", "outp"]
@@ -332,6 +332,7 @@ def build():
             lane = gx - 0.315 if heads_up else gx + 0.315
             cv.box("li", lane - 0.085, yc, lane + 0.085, track[net] + (0.085 if heads_up else -0.085))
             cv.box("mcon", lane - 0.085, track[net] - 0.085, lane + 0.085, track[net] + 0.085)
+
     # GUARD RING
     # met1 on the ring everywhere but where the gate buses cross it
     cv.tap(-ring_out, ring_y0, ring_out, ring_y0 + 0.5)
@@ -339,11 +340,12 @@ def build():
     for x0 in (-ring_out, ring_in):
         cv.tap(x0, ring_y0 + 0.5, x0 + 0.5, ring_y1 - 0.5, metal=False)
         cv.strap(x0, ring_y0 + 0.5, x0 + 0.5, y1 + PAIR_W + 0.4)
-        cv.strap(x0, y1 + PAIR_W + 1.7, x0 + 0.5, ring_y1 - 0.5)
+        cv.strap(x0, y2 - 0.4, x0 + 0.5, ring_y1 - 0.5)
     for k in (0, 3):
         x = degen[k][1][0]
         cv.box("li", x - DEGEN_W / 2, degen[k][1][1], x + DEGEN_W / 2, ring_y0 + 0.25)
 
+    # ring to the vss strap
     ring_tie = ring_y0 + 0.25
     cv.wire("met1", ring_out, ring_tie, edge_right, ring_tie, 0.3)
     cv.via("met1", "met2", edge_right, ring_tie)
@@ -358,16 +360,16 @@ def build():
     # source and drain buses, then the met3 trunks at each side
     trunk_x = {"sp": -trunk_s, "sn": trunk_s, "outp": -trunk_o, "outn": trunk_o}
     for net, ys in buses.items():
-        units = [(i - 2.5) * pitch for i in range(6)]
+        far = 2.5 * pitch if trunk_x[net] < 0 else -2.5 * pitch
         for y in ys:
-            cv.wire("met2", trunk_x[net], y, -trunk_x[net] * 2.5 * pitch / abs(trunk_x[net]), y, 0.5)
+            cv.wire("met2", trunk_x[net], y, far, y, 0.5)
             cv.via("met2", "met3", trunk_x[net], y)
 
     # NEUTRALISATION
     # inp reaches the top plate of the capacitor on outn, inn the one on outp
     channel_y = y1 + PAIR_W + CHANNEL / 2
     cap_y = channel_y - NEUTRAL_L / 2
-    # The bottom plate stays one rectangle out to the trunk; Magic wants other met3 1.34 from capm.
+    # Each bottom plate is one rectangle out to its trunk, because Magic wants any other met3 1.34 um from capm.
     for sign, top in ((1, "inp"), (-1, "inn")):
         x0 = capm_in if sign > 0 else -(capm_in + NEUTRAL_W)
         cv.mim(x0, cap_y, NEUTRAL_W, NEUTRAL_L)
@@ -379,8 +381,10 @@ def build():
     sp_y = degen[1][1][1]
     for sign, source, resistor in ((-1, "sp", 1), (1, "sn", 2)):
         x = trunk_x[source]
+        land = sign * min(abs(x), middle / 2 + SWITCH_W - 0.3)
         cv.wire("met3", x, sw_top, x, max(buses[source]), TRUNK)
-        cv.via("met1", "met3", x, sw_top)
+        cv.wire("met3", x, sw_top, land, sw_top, TRUNK)
+        cv.via("met1", "met3", land, sw_top)
         cv.via("met1", "met2", degen[resistor][1][0], sp_y)
         cv.wire("met2", x, sp_y, degen[resistor][1][0], sp_y, 0.5)
         cv.via("met2", "met3", x, sp_y)
@@ -389,8 +393,8 @@ def build():
     band_y = ring_y1 + 1.0
     cv.tap(-half, band_y, half, band_y + 0.5)
     cv.via("met1", "met2", edge_right, band_y + 0.25)
-    widest_n = max(wn for _, wn, _ in INVERTERS.values())
-    widest_p = max(max(wp for _, _, wp in INVERTERS.values()), RESET_W)
+    widest_n = max(wn for wn, _ in INVERTERS.values())
+    widest_p = max(max(wp for _, wp in INVERTERS.values()), RESET_W)
     n_top = band_y + 0.5 + 0.6 + widest_n
     p_bottom = n_top + 1.4
     ntap_y = p_bottom + widest_p + 0.6
@@ -401,7 +405,7 @@ def build():
 
     def inverter(gx, output, mirrored):
         source_side = 1 if mirrored else 0
-        _, wn, wp = INVERTERS[output]
+        wn, wp = INVERTERS[output]
         sd_n, _ = cv.fet(gx - INVERTER_L / 2 - SD, n_top - wn, wn, INVERTER_L, 1)
         sd_p, _ = cv.fet(gx - INVERTER_L / 2 - SD, p_bottom, wp, INVERTER_L, 1, pmos=True)
         cv.box("poly", gx - INVERTER_L / 2, n_top, gx + INVERTER_L / 2, p_bottom)
