@@ -310,7 +310,7 @@ def build():
     track = {"inp": y1 + PAIR_W + 0.75, "inn": y2 - 0.75}
     buses = {}
     for row, (y0, order, heads_up) in enumerate(rows):
-        nets = ["outp", "outn", "sp", "sn"] if row == 0 else ["sn", "sp", "outn", "outp"]
+        nets = ["outp", "outn", "sp", "sn"] if row == 0 else ["sp", "sn", "outp", "outn"]
         for k, net in enumerate(nets):
             buses.setdefault(net, []).append(y0 + PAIR_W * (k + 0.5) / 4)
         inner = y0 + PAIR_W if heads_up else y0
