@@ -37,11 +37,11 @@ LAYERS = {
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
 METALS = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {  # layer below: cut, size, space, enclosure below, enclosure above
-    "li": ("mcon", 0.17, 0.19, 0.0, 0.075),
-    "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
-    "met2": ("via2", 0.2, 0.2, 0.085, 0.065),
-    "met3": ("via3", 0.2, 0.2, 0.09, 0.065),
+CUTS = {  # layer below: cut, size, enclosure below, enclosure above
+    "li": ("mcon", 0.17, 0.0, 0.075),
+    "met1": ("via1", 0.15, 0.085, 0.085),
+    "met2": ("via2", 0.2, 0.085, 0.065),
+    "met3": ("via3", 0.2, 0.09, 0.065),
 }
 GRID = 0.005
 SD = 0.29                        # contacted source or drain
@@ -97,19 +97,18 @@ class Canvas:
             for j in range(ny):
                 self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
-    def via(self, lower, upper, x, y, count=1):
-        """Stacked cuts from lower to upper metal at (x, y), with a pad on every level."""
+    def via(self, lower, upper, x, y):
+        """One cut on each level from lower to upper metal at (x, y), with pads big enough for area rules."""
         for level in METALS[METALS.index(lower):METALS.index(upper)]:
-            cut, size, space, below, above = CUTS[level]
-            width = count * size + (count - 1) * space
-            self.cuts(cut, x - width / 2, y - size / 2, x + width / 2, y + size / 2, size, space)
+            cut, size, below, above = CUTS[level]
             upper_layer = METALS[METALS.index(level) + 1]
-            low_x, low_y = width / 2 + below, size / 2 + below
+            self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            low_x, low_y = size / 2 + below, size / 2 + below
             if level == "li":
                 low_y = max(low_y, 0.17)
             self.box(level, x - low_x, y - low_y, x + low_x, y + low_y)
             minimum = 0.26 if upper_layer in ("met3", "met4") else 0.16
-            up_x, up_y = max(width / 2 + above, minimum), max(size / 2 + above, minimum)
+            up_x, up_y = max(size / 2 + above, minimum), max(size / 2 + above, minimum)
             if upper_layer == "met1":
                 up_y = max(up_y, 0.145)
             self.box(upper_layer, x - up_x, y - up_y, x + up_x, y + up_y)
