@@ -7,9 +7,10 @@ import klayout.db as db
 
 # DEVICE SIZES (um), as in cells/gmr_amp.sp
 PAIR_W, PAIR_L = 12.0, 0.3
-DEGEN_W, DEGEN_L = 2.0, 3.85
-LOAD_W, LOAD_L = 2.0, 44.7
-NEUTRAL_W, NEUTRAL_L = 3.0, 3.0
+DEGEN_W, DEGEN_L = 2.0, 4.36
+LOAD_W, LOAD_L = 2.0, 49.6
+NEUTRAL_W, NEUTRAL_L = 45.0, 0.15
+NEUTRAL_FINGERS = 5
 SWITCH_W, SWITCH_L = 10.0, 0.15
 CASCODE_W, CASCODE_L = 20.0, 0.3
 TAIL_W, TAIL_L = 4.0, 0.5
@@ -62,9 +63,9 @@ class Canvas:
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.trans = db.DCplxTrans()
 
-    def frame(self, x=0.0, y=0.0, turned=False):
+    def frame(self, x=0.0, y=0.0, turned=False, mirrored=False):
         """Local frame for the next shapes; turned puts a local vertical device on its side."""
-        self.trans = db.DCplxTrans(1, 90 if turned else 0, False, snap(x), snap(y))
+        self.trans = db.DCplxTrans(1, 90 if turned else 0, mirrored, snap(x), snap(y))
 
     def at(self, x, y):
         point = self.trans * db.DPoint(x, y)
@@ -184,13 +185,6 @@ class Canvas:
             ends.append((x, (low + high) / 2))
         return ends
 
-    def mim(self, x0, y0, w, l):
-        """cap_mim_m3_1 from (x0, y0): met4 on the top plate, met3 is the bottom plate."""
-        self.box("capm", x0, y0, x0 + w, y0 + l)
-        self.box("met3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
-        self.cuts("via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
-        self.box("met4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
-
 
 def build():
     cv = Canvas("gmr_amp")
@@ -200,11 +194,13 @@ def build():
     ring_out = ring_in + 0.5
     trunk_s = ring_out + 0.6 + TRUNK / 2                  # sp, sn
     trunk_o = trunk_s + TRUNK + 0.6                       # outp, outn
-    capm_in = trunk_o + TRUNK / 2 + 1.4                   # neutralisation capm, inner edge
-    stack_x = capm_in + NEUTRAL_W + 1.7                   # input via stack to met4
+    finger_w = NEUTRAL_W / NEUTRAL_FINGERS
+    neutral_in = trunk_o + TRUNK / 2 + 1.2                # gate bar of each neutralising device
+    neutral_x = neutral_in + 0.6                          # its diffusion, inner edge
+    neutral_out = neutral_x + finger_w + 0.5 + 0.5        # outer edge of its substrate tap
     tail_count = 2 * TAIL_UNITS + 2
     tail_width = tail_count * (TAIL_L + SD) + SD
-    half = max(LOAD_L / 2 + RES_HEAD + 1.5, stack_x + 2.0, CASCODE_W / 2 + 2.0, tail_width / 2 + 2.0,
+    half = max(LOAD_L / 2 + RES_HEAD + 1.5, neutral_out + 1.0, CASCODE_W / 2 + 2.0, tail_width / 2 + 2.0,
                SWITCH_W + 2.5)
     edge_left, edge_right = -half + 0.5, half - 0.5       # phi2d down the left, vss strap on the right
     assert TAIL_UNITS % 2 == 0, "tail units pair up on shared drains"
@@ -351,10 +347,10 @@ def build():
 
     # gate buses leave sideways: inp to the right, inn to the left
     lane_x = 1.5 * pitch + 0.315
-    cv.wire("met1", -lane_x, track["inp"], stack_x, track["inp"], 0.3)
-    cv.wire("met1", -stack_x, track["inn"], lane_x, track["inn"], 0.3)
-    cv.label("met1", "inp", stack_x, track["inp"])
-    cv.label("met1", "inn", -stack_x, track["inn"])
+    cv.wire("met1", -lane_x, track["inp"], neutral_x - 0.275, track["inp"], 0.3)
+    cv.wire("met1", -neutral_x + 0.275, track["inn"], lane_x, track["inn"], 0.3)
+    cv.label("met1", "inp", neutral_in, track["inp"])
+    cv.label("met1", "inn", -neutral_in, track["inn"])
 
     # source and drain buses, then the met3 trunks at each side
     trunk_x = {"sp": -trunk_s, "sn": trunk_s, "outp": -trunk_o, "outn": trunk_o}
@@ -365,16 +361,35 @@ def build():
             cv.via("met2", "met3", trunk_x[net], y)
 
     # NEUTRALISATION
-    # inp reaches the top plate of the capacitor on outn, inn the one on outp
+    # Off NMOS devices beside the pair, fingers laid along x with their gates on a bar that meets the
+    # gate bus. inp drives the one on the right, whose source and drain go to the outn trunk; inn the
+    # one on the left, on outp.
     channel_y = y1 + PAIR_W + CHANNEL / 2
-    cap_y = channel_y - NEUTRAL_L / 2
-    # Each bottom plate is one rectangle out to its trunk, because Magic wants any other met3 1.34 um from capm.
-    for sign, top in ((1, "inp"), (-1, "inn")):
-        x0 = capm_in if sign > 0 else -(capm_in + NEUTRAL_W)
-        cv.mim(x0, cap_y, NEUTRAL_W, NEUTRAL_L)
-        cv.box("met3", sign * trunk_o, cap_y - 0.2, sign * capm_in, cap_y + NEUTRAL_L + 0.2)
-        cv.via("met1", "met4", sign * stack_x, track[top])
-        cv.wire("met4", sign * (capm_in + NEUTRAL_W / 2), track[top], sign * stack_x, track[top], 0.6)
+    extent = NEUTRAL_FINGERS * (NEUTRAL_L + SD) + SD
+    fy = channel_y - extent / 2
+    for sign in (1, -1):
+        cv.frame(sign * neutral_x, fy, turned=True, mirrored=sign < 0)
+        sd, gx = cv.fet(0.0, -finger_w, finger_w, NEUTRAL_L, NEUTRAL_FINGERS)
+        # one poly bar joins the gates beyond the diffusion, contacted at every finger
+        cv.box("poly", gx[0] - 0.135, 0.11, gx[-1] + 0.135, 0.44)
+        for g in gx:
+            cv.box("licon", g - 0.085, 0.19, g + 0.085, 0.36)
+        cv.box("npc", gx[0] - 0.185, 0.09, gx[-1] + 0.185, 0.46)
+        cv.box("li", gx[0] - 0.165, 0.19, gx[-1] + 0.165, 0.36)
+        cv.cuts("mcon", gx[0] - 0.085, 0.19, gx[-1] + 0.085, 0.36, 0.17, 0.19)
+        cv.box("met1", gx[0] - 0.165, 0.13, gx[-1] + 0.165, 0.42)
+        # source and drain strips up to met3, staggered so that the met1 pads keep their spacing
+        for k, strip in enumerate(sd):
+            cv.via("met1", "met3", strip, -finger_w * (0.35 if k % 2 else 0.65))
+        cv.frame()
+        for x_inner in (0.35, 0.65):
+            x = sign * (neutral_x + finger_w * x_inner)
+            cv.wire("met2", x, fy + sd[0], x, fy + sd[-1], 0.6)
+            cv.wire("met3", x, fy + sd[0], x, fy + sd[-1], 0.6)
+        cv.wire("met3", sign * trunk_o, channel_y, sign * (neutral_x + finger_w * 0.65), channel_y, TRUNK)
+        tap_x = neutral_x + finger_w + 0.5
+        x0, x1 = sorted((sign * tap_x, sign * (tap_x + 0.5)))
+        cv.tap(x0, fy - 0.5, x1, fy + extent + 0.5)
 
     # trunks: sources down to the switches and the degeneration, outputs up to the loads
     sp_y = degen[1][1][1]
