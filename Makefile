@@ -41,8 +41,9 @@ plots: layout
 
 # Outside CI: the 16 crossed corners, written into doc/design_notes.md
 .PHONY: crossed
-crossed: setup
-	$(PYTHON) benches/crossed.py
+CROSSED_WORKERS ?= 2
+crossed: setup layout
+	$(PYTHON) benches/crossed.py --workers $(CROSSED_WORKERS)
 
 clean:
 	rm -rf build

@@ -169,21 +169,22 @@ def table_row(crossing, figures, failures):
     return "| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |"
 
 
-def section(results, date, wall_s):
+def section(results, date, wall_s, workers):
     counted = {crossing: judge(*outcome) for crossing, outcome in results.items()}
     clean = sum(1 for fails, margins, _ in counted.values() if not fails and not margins)
     failed = sum(1 for fails, _, _ in counted.values() if fails)
     paragraphs = [
         f"This section is written by `make crossed` (benches/crossed.py) and replaced on every run. "
-        f"The last run was on {date} and took {wall_s / 60:.1f} min of wall time with two "
+        f"The last run was on {date} and took {wall_s / 60:.1f} min of wall time with {workers} "
         f"simulations at a time.",
         f"The {len(results)} crossings are the combinations of the specification's ranges: ss and ff, "
         "1.62 and 1.98 V, -20 and 85 C, and low and high resistors and capacitors together. Each one "
         "is reached from the locked corner with the same process and passives (ss_cold for ss with "
         "high R and C, ss_hot for ss with low, ff_cold and ff_hot likewise for ff), with the supply "
         "and temperature set by `signoff sim signoff/nempipe.toml BENCH --corner BASE --at vdd=V "
-        "--at temp=T --samples 0`. Every figure comes from the schematic with estimated wire loads, "
-        "at nominal devices (no mismatch), from one run each of amp_sweep, comp_trip and stage_short.",
+        "--at temp=T --samples 0`. Every figure comes from the extracted amplifier with the other "
+        "blocks' schematics and their estimated wire loads, at nominal devices (no mismatch), from "
+        "one run each of amp_sweep, comp_trip and stage_short.",
         "A crossing fails where a bench does not run or a figure misses its specification row (HD2 "
         "and HD3 at most -44 dBc, stage gain 3.5 to 4.5, trip error at most 30 mV). It misses margin "
         "where HD2 or HD3 lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch and "
@@ -250,12 +251,16 @@ def main():
     parser = argparse.ArgumentParser(description="Run the crossed corners and write their table "
                                                  "into the design notes.")
     parser.add_argument("--notes", type=Path, default=NOTES)
-    notes = parser.parse_args().notes
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at a time")
+    args = parser.parse_args()
+    notes, workers = args.notes, args.workers
+    if workers < 1:
+        raise SystemExit("--workers must be at least 1")
     start = time.monotonic()
 
-    # stage_short first, as the longest, so the two workers finish together
+    # stage_short first, as the longest, so the workers finish together
     jobs = [(bench, crossing) for bench in FIGURES for crossing in crossings()]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(lambda job: simulate(*job), jobs))
 
     results = {crossing: ({}, {}) for crossing in crossings()}
@@ -266,7 +271,7 @@ def main():
             results[crossing][0][bench] = figures
 
     wall_s = time.monotonic() - start
-    text = section(results, datetime.date.today().isoformat(), wall_s)
+    text = section(results, datetime.date.today().isoformat(), wall_s, workers)
     notes.write_text(replace_section(notes.read_text(), text))
 
     verdicts = {crossing: judge(*outcome) for crossing, outcome in results.items()}

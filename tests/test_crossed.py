@@ -127,7 +127,7 @@ def test_row_met():
 def test_section_counts_and_dates():
     results = {Crossing("ss", 1.62, 85, "low"): (figures(gain=3.4), {}),
                Crossing("ff", 1.98, -20, "high"): (figures(), {})}
-    text = section(results, "2026-01-02", 900.0)
+    text = section(results, "2026-01-02", 900.0, 2)
     assert text.startswith(BEGIN) and text.endswith(END)
     assert "2026-01-02" in text and "15.0 min" in text
     assert "1 of 2 crossings meet every row and margin, and 1 fail" in text
