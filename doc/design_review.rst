@@ -112,10 +112,14 @@ yet, the row says so, and that part stands in ``signoff/pending``.
        schematic, 0.003 under the row. At ss_hot every fF added at an amplifier input costs about
        0.16% of G, and coupling from an input to the drain on its own side counts 1 + A times
        (about 5), which the cross-coupled neutralisation does not cancel.
-     - The gain spread is narrowed and centred, with the drawn capacitance taken from the
-       extracted amplifier.
-     - residue_gain at five corners on the extracted amplifier. The amplifier's layout is not
-       built yet, and the row stands in ``signoff/pending``.
+     - The spread had two causes, measured apart. MIM neutralisation capacitors moved 18% with
+       the MIM corner, so the amplifier's input capacitance ran from 26 fF cold to 62 fF hot. With
+       the tail fixed by iref, gm x R_S followed temperature and the resistor corner. Off NMOS
+       devices now neutralise the pair's Cgd and track it over process (46 to 50 fF over the
+       corners), and bias_mirror copies a Widlar current from iref, so the tail rises with T and
+       falls with R. The spread is centred on the row with the amplifier drawn and extracted.
+     - residue_gain at five corners on the extracted amplifier (figures in the README). The
+       attempts and their figures are in the design notes.
    * - R14
      - serious
      - A model built on the static sweep and ideal DAC levels misses model_match. The stage's DAC
@@ -165,8 +169,10 @@ yet, the row says so, and that part stands in ``signoff/pending``.
        configuration: 15 for the rows on all 8 cores and 13 for the planted fault's rerun of the
        12-minute stage ramp. The model benches, model_match, the flow and the drawn amplifier's
        configuration add about 14 more.
-     - Faults are aimed at short benches (a model row sees swapped comparator taps in its own
-       trips), and the ramp's CPU time is kept down where accuracy allows.
-     - The CI wall time of each configuration, recorded with the results. The model, the flow and
-       the amplifier's configuration are not built yet, so only the stage's configuration is
-       timed today.
+     - Faults are aimed at short benches. The swapped comparator taps now fail function_short, a
+       project row on 12 held levels at tt (about 1.5 CPU-min), instead of a rerun of the
+       12-minute ramp, and the layout fault fails the amplifier's LVS. A model row can take the
+       comparator fault once the model sees the trips. A longer largest time step did not shorten
+       the stage transients (54 CPU-s at 2, 4 and 8 ns on a 13-cycle run), so the ramp keeps 2 ns.
+     - The CI wall time of each configuration, recorded with the results. The model and the flow
+       are not built yet.
