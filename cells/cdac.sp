@@ -110,8 +110,9 @@ cw_bdp bdp vss 1f  $ wire load estimate
 cw_bdn bdn vss 1f  $ wire load estimate
 
 * top plates held at vcmx until the sampling edge; wide enough for 0.6 pF to settle in 44 ns
-xstp topp vcmx ph1e ph1eb vddd vss cdac_tg wn=4 wp=8
-xstn topn vcmx ph1e ph1eb vddd vss cdac_tg wn=4 wp=8
+* Low-threshold devices, because a standard gate at 1.05 V is barely on at ss_cold and left the plates unreset.
+xstp topp vcmx ph1e ph1eb vddd vss cdac_tgl wn=4 wp=8
+xstn topn vcmx ph1e ph1eb vddd vss cdac_tgl wn=4 wp=8
 cw_topp topp vss 12f  $ wire load estimate, top-plate bus to the amplifier
 cw_topn topn vss 12f  $ wire load estimate
 .ends cdac

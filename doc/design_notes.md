@@ -184,15 +184,15 @@ against 10 uA before.
 ## Crossed corners
 
 This section is written by `make crossed` (benches/crossed.py) and replaced on every run. The last
-run was on 2026-12-20 and took 15.5 min of wall time with two simulations at a time.
+run was on 2026-12-20 and took 7.9 min of wall time with 4 simulations at a time.
 
 The 16 crossings are the combinations of the specification's ranges: ss and ff, 1.62 and 1.98 V, -20
 and 85 C, and low and high resistors and capacitors together. Each one is reached from the locked
 corner with the same process and passives (ss_cold for ss with high R and C, ss_hot for ss with low,
 ff_cold and ff_hot likewise for ff), with the supply and temperature set by `signoff sim
 signoff/nempipe.toml BENCH --corner BASE --at vdd=V --at temp=T --samples 0`. Every figure comes
-from the schematic with estimated wire loads, at nominal devices (no mismatch), from one run each of
-amp_sweep, comp_trip and stage_short.
+from the extracted amplifier with the other blocks' schematics and their estimated wire loads, at
+nominal devices (no mismatch), from one run each of amp_sweep, comp_trip and stage_short.
 
 A crossing fails where a bench does not run or a figure misses its specification row (HD2 and HD3 at
 most -44 dBc, stage gain 3.5 to 4.5, trip error at most 30 mV). It misses margin where HD2 or HD3
@@ -200,32 +200,32 @@ lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch and the t
 sigma, so these nominal runs show only the systematic part. The amplifier is symmetric at nominal
 devices, so its HD2 here is only the sweep's numerical floor.
 
-12 of 16 crossings meet every row and margin, and 2 fail.
+14 of 16 crossings meet every row and margin, and 0 fail.
 
 | process | supply (V) | temp (C) | R and C | a1 | a2 (1/V) | a3 (1/V^2) | HD2 (dBc) | HD3 (dBc) | output CM (V) | tail (uA) | trip errors 1 to 7 (mV) | worst trip (mV) | stage gain | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | 1.62 | -20 | high | -4.8419 | -5.82e-08 | 6.844 | -186.9 | -54.0 | 0.787 | 100.8 | -1.25 -2.75 -1.75 -0.25 +2.25 +3.25 +1.25 | 3.25 | 4.386 | met |
-| ss | 1.62 | -20 | low | -4.4826 | 4.53e-08 | 6.040 | -188.4 | -54.4 | 0.987 | 102.2 | +1.75 +2.75 +2.25 -0.25 -2.75 -2.75 -1.75 | 2.75 | 3.692 | met |
-| ss | 1.62 | 85 | high | -4.5561 | 2.58e-07 | 14.174 | -173.4 | -47.2 | 0.734 | 101.6 | -2.25 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.101 | margin missed: HD3 -47.18 dBc above the -50 dBc margin. |
-| ss | 1.62 | 85 | low | -4.2475 | -8.66e-09 | 5.879 | -202.3 | -54.2 | 0.941 | 103.9 | +2.25 +3.25 +2.25 -0.25 -2.25 -2.75 -2.25 | 3.25 | 3.493 | **fails**: stage gain 3.493 below 3.5. |
-| ss | 1.98 | -20 | high | -4.9314 | 1.21e-07 | 3.898 | -180.8 | -59.1 | 1.147 | 100.8 | -1.25 -2.25 -1.75 +0.25 +2.25 +2.75 +1.75 | 2.75 | 4.479 | met |
-| ss | 1.98 | -20 | low | -4.5244 | 6.80e-07 | 5.643 | -165.0 | -55.1 | 1.347 | 102.3 | +2.25 +3.25 +2.75 -0.25 -2.75 -3.25 -2.25 | 3.25 | 3.732 | met |
-| ss | 1.98 | 85 | high | -4.7168 | 1.82e-06 | 3.960 | -156.8 | -58.6 | 1.094 | 101.7 | -2.25 -3.25 -1.75 +0.25 +2.25 +3.25 +2.25 | 3.25 | 4.269 | met |
-| ss | 1.98 | 85 | low | -4.3119 | -8.72e-07 | 4.970 | -162.4 | -55.8 | 1.301 | 104.0 | +2.75 +3.75 +2.25 -0.25 -2.25 -3.25 -2.75 | 3.75 | 3.550 | met |
-| ff | 1.62 | -20 | high | -4.8384 | -6.91e-11 | 7.854 | -245.4 | -52.8 | 0.784 | 100.0 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.340 | met |
-| ff | 1.62 | -20 | low | -4.4821 | 5.51e-08 | 6.230 | -186.7 | -54.2 | 0.993 | 100.2 | +1.25 +1.25 +1.25 +0.25 -1.25 -1.25 -1.25 | 1.25 | 3.658 | met |
-| ff | 1.62 | 85 | high | -4.5362 | 2.25e-07 | 19.006 | -174.6 | -44.6 | 0.734 | 100.5 | -2.75 -3.75 -2.75 +0.25 +2.75 +4.25 +2.75 | 4.25 | 4.036 | margin missed: HD3 -44.59 dBc above the -50 dBc margin. |
-| ff | 1.62 | 85 | low | -4.2389 | 7.42e-08 | 6.168 | -183.7 | -53.8 | 0.950 | 101.5 | +1.25 +1.75 +1.25 -0.25 -1.25 -1.25 -1.25 | 1.75 | 3.454 | **fails**: stage gain 3.454 below 3.5. |
-| ff | 1.98 | -20 | high | -4.9399 | 1.52e-08 | 3.955 | -198.8 | -59.0 | 1.144 | 100.0 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.447 | met |
-| ff | 1.98 | -20 | low | -4.5267 | -1.11e-10 | 5.778 | -240.8 | -54.9 | 1.353 | 100.2 | +1.75 +1.75 +1.25 +0.25 -1.25 -1.75 -1.25 | 1.75 | 3.699 | met |
-| ff | 1.98 | 85 | high | -4.7199 | 5.86e-07 | 4.106 | -166.6 | -58.2 | 1.094 | 100.6 | -2.75 -3.75 -2.25 +0.25 +2.75 +4.25 +2.75 | 4.25 | 4.234 | met |
-| ff | 1.98 | 85 | low | -4.3070 | 7.53e-09 | 5.138 | -203.7 | -55.5 | 1.310 | 101.6 | +1.75 +1.75 +1.25 -0.25 -1.25 -1.75 -1.75 | 1.75 | 3.514 | met |
+| ss | 1.62 | -20 | high | -4.7577 | 5.26e-07 | 6.030 | -167.7 | -55.0 | 0.903 | 78.3 | -1.25 -2.75 -1.75 -0.25 +2.25 +3.25 +1.25 | 3.25 | 4.158 | met |
+| ss | 1.62 | -20 | low | -4.5454 | -2.31e-07 | 6.215 | -174.4 | -54.3 | 0.981 | 93.2 | +1.75 +2.75 +2.25 -0.25 -2.75 -2.75 -1.75 | 2.75 | 3.780 | met |
+| ss | 1.62 | 85 | high | -4.5963 | -6.97e-08 | 13.835 | -184.9 | -47.5 | 0.741 | 91.1 | -2.25 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.060 | margin missed: HD3 -47.47 dBc above the -50 dBc margin. |
+| ss | 1.62 | 85 | low | -4.4412 | 9.75e-08 | 7.213 | -181.7 | -52.8 | 0.832 | 109.0 | +2.25 +3.25 +2.25 -0.25 -2.25 -2.75 -2.25 | 3.25 | 3.739 | met |
+| ss | 1.98 | -20 | high | -4.9037 | 3.58e-08 | 4.460 | -191.3 | -57.9 | 1.204 | 84.8 | -1.25 -2.25 -1.75 +0.25 +2.25 +2.75 +1.75 | 2.75 | 4.305 | met |
+| ss | 1.98 | -20 | low | -4.7535 | 1.16e-06 | 4.584 | -160.7 | -57.4 | 1.245 | 107.3 | +2.25 +3.25 +2.75 -0.25 -2.75 -3.25 -2.25 | 3.25 | 3.994 | met |
+| ss | 1.98 | 85 | high | -4.8029 | -1.92e-09 | 4.064 | -216.5 | -58.5 | 1.057 | 95.6 | -2.25 -3.25 -1.75 +0.25 +2.25 +3.25 +2.25 | 3.25 | 4.230 | met |
+| ss | 1.98 | 85 | low | -4.6546 | 7.34e-09 | 3.913 | -204.6 | -58.5 | 1.112 | 120.1 | +2.75 +3.75 +2.25 -0.25 -2.25 -3.25 -2.75 | 3.75 | 3.940 | met |
+| ff | 1.62 | -20 | high | -4.7091 | 1.95e-07 | 6.359 | -176.2 | -54.4 | 0.937 | 73.9 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.115 | met |
+| ff | 1.62 | -20 | low | -4.5132 | 8.40e-08 | 6.580 | -183.1 | -53.8 | 1.003 | 89.1 | +1.25 +1.25 +1.25 +0.25 -1.25 -1.25 -1.25 | 1.25 | 3.754 | met |
+| ff | 1.62 | 85 | high | -4.5489 | 5.89e-07 | 11.161 | -166.3 | -49.2 | 0.792 | 84.9 | -2.75 -3.75 -2.75 +0.25 +2.75 +4.25 +2.75 | 4.25 | 3.996 | margin missed: HD3 -49.24 dBc above the -50 dBc margin. |
+| ff | 1.62 | 85 | low | -4.3977 | 1.36e-07 | 7.147 | -178.7 | -52.8 | 0.868 | 103.0 | +1.25 +1.75 +1.25 -0.25 -1.25 -1.25 -1.25 | 1.75 | 3.681 | met |
+| ff | 1.98 | -20 | high | -4.8124 | -2.48e-10 | 5.132 | -234.3 | -56.5 | 1.267 | 77.1 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.218 | met |
+| ff | 1.98 | -20 | low | -4.6579 | -1.35e-10 | 5.349 | -239.2 | -55.8 | 1.308 | 96.9 | +1.75 +1.75 +1.25 +0.25 -1.25 -1.75 -1.25 | 1.75 | 3.898 | met |
+| ff | 1.98 | 85 | high | -4.7164 | -8.18e-08 | 4.292 | -183.7 | -57.9 | 1.130 | 87.2 | -2.75 -3.75 -2.25 +0.25 +2.75 +4.25 +2.75 | 4.25 | 4.139 | met |
+| ff | 1.98 | 85 | low | -4.5622 | 1.72e-07 | 4.284 | -177.0 | -57.6 | 1.184 | 109.0 | +1.75 +1.75 +1.25 -0.25 -1.25 -1.75 -1.75 | 1.75 | 3.826 | met |
 
 Extremes over the crossings that ran:
 
-- highest HD2 (dBc): -156.8 (ss_1.98v_85c_high)
-- highest HD3 (dBc): -44.59 (ff_1.62v_85c_high)
-- lowest stage gain: 3.454 (ff_1.62v_85c_low)
-- highest stage gain: 4.479 (ss_1.98v_-20c_high)
+- highest HD2 (dBc): -160.7 (ss_1.98v_-20c_low)
+- highest HD3 (dBc): -47.47 (ss_1.62v_85c_high)
+- lowest stage gain: 3.681 (ff_1.62v_85c_low)
+- highest stage gain: 4.305 (ss_1.98v_-20c_high)
 - largest trip error (mV): 4.25 (ff_1.62v_85c_high)
 <!-- crossed corners: end -->
