@@ -27,8 +27,9 @@ on vss.
 
 In the stage the top plates float in phi2, and when the tails turn on the pair's gate-source
 capacitance pulls their common mode down by about 60 mV (1.050 V to 0.988 V at tt, a 6-cycle
-stage transient at +100 mV input). vcmx is therefore set to 1.1 V, so that the common mode in
-phi2 sits near the 1.05 V at which the stack above was worked.
+stage transient at +100 mV input). vcmx was therefore set to 1.1 V, so that the common mode in
+phi2 sat near the 1.05 V at which the stack above was worked. With the Widlar bias of the gain-spread
+work the ss_cold tail fell to 78 uA, and vcmx is now 1.05 V (see the crossed-corner note below).
 
 ## Failures and fixes
 
@@ -154,6 +155,26 @@ The ratio is now 1.128, with 6.9% to the low limit and 6.6% to the high one. amp
 20 mismatch samples gives HD3 of -51.6 dBc at worst, and `signoff sim ... power` at tt gives 222.2 uW
 analog. The bias takes 19 uA at tt (iref, 2.3 uA in the Widlar branch and 6.9 uA in the stack)
 against 10 uA before.
+
+With the amplifier drawn and extracted (`signoff sim ... stage_short` with the layout key set) the
+gains were 4.064 (tt), 4.158 (ss_cold), 3.739 (ss_hot), 4.218 (ff_cold) and 3.826 (ff_hot). The
+drawn wiring adds about 3 fF a side at the inputs over the old estimate (10 MHz AC run), which
+costs 0.1% of G, and the ends stayed centred, so the neutralisation was not trimmed.
+
+- **HD3 of -43.0 dBc at a crossed corner.** The first crossed-corner run on this design gave HD3 of
+  -47.5 dBc at ss, 1.62 V, 85 C with high R and C (nominal), and 20 mismatch samples of amp_sweep
+  there (`--corner ss_cold --at temp=85`) gave -43.0 dBc at worst, three samples past the row.
+  The Widlar tail falls with R only in part, so high R at 85 C gives the largest load drop, and at
+  the sweep's common mode of vcmx = 1.1 V the pair kept 0.19 V of V_DS at the -75 mV end. vcmx
+  went to 1.05 V, which lowers the pair's source by 50 mV while the cascode keeps 0.12 V or more at
+  ss_cold. The same 20 samples then gave -47.6 dBc at worst (-49.0 dBc at ff, 1.62 V, 85 C, high R
+  and C), and the five locked corners with 20 samples each gave -53.4 dBc at worst (ss_cold).
+- **Code-dependent residue errors at ss_cold with vcmx = 1.05 V.** stage_short gave 4.123 against
+  4.158 with errors of up to 15 mV on codes 2 and 5. The top-plate switch was a standard gate, and
+  at 1.05 V, 1.62 V and -20 C its PMOS is barely on with body effect while its NMOS is off, so the
+  plates were not reset between conversions. The top-plate switches are now low-threshold gates
+  like the other mid-rail switches, and stage_short gave 4.077 (tt), 4.167 (ss_cold), 3.776
+  (ss_hot), 4.214 (ff_cold) and 3.838 (ff_hot) with offsets under 25 uV.
 
 ## Open observations
 
