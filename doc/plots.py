@@ -50,7 +50,7 @@ def residue_plot(folder, out):
     error.set_xlabel("differential input at 44 ns (V)")
     error.set_ylabel("rebuilt input error (mV)")
     error.grid(alpha=0.3)
-    figure.suptitle("stage_ramp, schematic, 128 samples with dither", fontsize=10)
+    figure.suptitle("stage_ramp, extracted amplifier, 128 samples with dither", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

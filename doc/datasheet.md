@@ -4,9 +4,12 @@ nempipe is the first stage of a 10 MS/s, 12-bit pipelined ADC in SKY130, built f
 devices. A 3-bit flash with one bit of redundancy picks the coarse code, a bottom-plate-sampled MIM
 capacitor DAC subtracts it together with a one-bit dither, and an open-loop dynamic Gm-R amplifier
 multiplies the remainder by about 4 into a 200 fF per side load. The amplifier draws current only in
-the amplify phase. Its gain drift, HD2 and HD3 are left to a digital calibration after the stage.
+the amplify phase. Its tail copies a Widlar current derived from iref, which holds the stage gain
+within 3.7 to 4.3 over process, supply, temperature and the passive corners. What drift, HD2 and
+HD3 remain are left to a digital calibration after the stage.
 
-Every figure here comes from the schematic of the five cells with estimated wire loads, simulated in
+The amplifier core is drawn and extracted. Every stage figure here comes from the extracted
+amplifier with the schematics of the other four cells and their estimated wire loads, simulated in
 ngspice by `signoff`. The results table with its rows and limits is in the README.
 
 ## Ports of the stage top
@@ -18,8 +21,8 @@ ngspice by `signoff`. The results table with its rows and limits is in the READM
 | vinp, vinn | in | 0.9 V common mode, 1.2 Vpp differential | analog input, driven through 200 ohm per side |
 | vrefp, vrefn | in | 1.2 V, 0.6 V | DAC and ladder references |
 | vcm | in | 0.9 V | group 8 and dither rest level |
-| vcmx | in | 1.1 V | top-plate and amplifier input common mode |
-| iref | in | 10 uA into the pin, from vdda | amplifier tail reference |
+| vcmx | in | 1.05 V | top-plate and amplifier input common mode |
+| iref | in | 10 uA into the pin, from vdda | reference of the Widlar copy that sets the amplifier tail |
 | phi1, phi1e, phi2, strobe | in | 0 to vdd logic | clock phases, see below |
 | dith | in | 0 to vdd logic | dither bit, held through each conversion |
 | q1 to q7 | out | 0 to vdd logic | comparator bits, thermometer code, held until the next strobe |
@@ -53,11 +56,25 @@ full scale, because the ladder current drops about 0.3 mV in each 20 ohm referen
 the DAC step is 0.1% short of the input scale. That is a gain error of the whole converter and the
 calibration does not need to remove it.
 
+## Amplifier layout
+
+![gmr_amp as drawn](gmr_amp_layout.png)
+
+The core is drawn by `layout/gmr_amp.py` (`make layout`) in 57 x 77 um (4416 um^2). The input pair
+is an ABBA/BAAB common centroid of four units a side with dummies at both ends of each row, inside
+a guard ring. The degeneration halves and the loads are interleaved with dummies, and the tail
+units of the two sides alternate in pairs on shared drains. The neutralising devices sit beside
+the pair, one on each side, with their gates on the gate bus that leaves on that side. The cell is
+clean in the KLayout deck and in Magic, matches its schematic in LVS, and the stage benches
+simulate its capacitance-only extraction.
+
 ## Operating notes
 
-- The amplifier's tail current follows iref 10 to 1 per side, so the stage gain follows gm x R and
-  moves with the paired resistor and temperature corners (3.497 at ss_hot to 4.451 at
-  ff_cold in the stage_ramp bench of `signoff run`, schematic).
+- The tail is a Widlar copy of iref (about 2.3 uA through 69 kohm), folded into the reference stack
+  and mirrored to ten units a side. Its current rises with temperature and falls with the resistor
+  corner (78 uA at ss_cold, 95 uA at tt and 109 uA at ss_hot in amp_sweep), which holds the pair's
+  gm x R_S, and so the gain, nearly constant. The neutralising devices are MOS and follow the pair's
+  Cgd over process, so the input capacitance stays near 48 fF a side.
 - The noise bench is an estimate from .noise in each phase with the switches held, not a
   periodic noise analysis. Its amplifier part is integrated from 1 kHz to 100 GHz and includes
   the pair's flicker noise.
