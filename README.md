@@ -8,8 +8,10 @@ one-bit dither, and the amplifier multiplies the remainder by about 4 into a 200
 The amplifier's gain drift, HD2 and HD3 are to be corrected after the stage by a LUT and
 precomputation calibration with no multiplier in the conversion path ("A Low-Cost and Low-Latency
 Inter-Stage Nonlinearity Error Calibration Algorithm for Pipelined ADCs", Electronics Letters,
-2025, sections 2 and 3). The stage is built as transistors. The bit-true model, the calibration
-logic and the amplifier layout are not built yet.
+2025, sections 2 and 3). The stage is built as transistors, and the amplifier core is drawn,
+extracted and simulated in the stage. A Widlar copy of the reference current sets the amplifier's
+tail, which holds the stage gain between 3.7 and 4.3 over process, supply, temperature and the
+passive corners. The bit-true model and the calibration logic are not built yet.
 
 ```
  vinp,vinn --200R--+--> cdac (33 MIM units a side) --topp,topn--> gmr_amp --outp,outn--> 200 fF a side
@@ -20,20 +22,23 @@ logic and the amplifier layout are not built yet.
 
 ## Results
 
-From one `signoff run signoff/nempipe.toml` on the schematic of all five cells with estimated wire
-loads (ngspice 45, SKY130A, 8 cores, 25 min 18 s wall and 127 CPU-min for the whole run with its
-planted fault). The verdict was SIGNOFF OPEN: every row that fails stands in `signoff/pending`.
-Corner figures are nominal unless the row runs mismatch samples.
+From one `.ci/run` on a clean clone (`make check`: `signoff run` on `signoff/gmr_amp.toml` and
+`signoff/nempipe.toml`, ngspice 45, SKY130A, 8 cores). It took 21 min 8 s of wall time and
+148 CPU-min. gmr_amp ended SIGNOFF PASS in under half a minute. nempipe ended SIGNOFF OPEN in 20 min 40 s (19.5 min
+of rows on all cores and 68 s for its planted fault), with every failing row in `signoff/pending`.
+The amplifier (gmr_amp) is simulated from its capacitance-only extraction in every stage and
+amplifier row. The other four cells are schematics with estimated wire loads. Corner figures are
+nominal unless the row runs mismatch samples.
 
 | row | figure | limit | result | status | source |
 |---|---|---|---|---|---|
-| function_tt | stage_ramp.bad_samples | 0 | 0 | met | schematic, tt |
-| function | stage_ramp.bad_samples | 0 | 0 at all five corners | met | schematic, five corners |
-| residue_swing | stage_ramp.residue_peak_v | at most 0.6 V | 0.418 V (ff_cold) | met | schematic, five corners |
-| residue_gain | stage_ramp.gain | 3.5 to 4.5 | 4.005 (tt), 4.391 (ss_cold), 3.497 (ss_hot), 4.451 (ff_cold), 3.518 (ff_hot) | missed at ss_hot, pending | schematic, five corners |
-| analog_power | power.analog_uw | at most 300 uW | 215.8 uW (digital 11.8 uW) | met | schematic, tt |
-| amp_hd2 | amp_sweep.hd2_dbc | at most -44 dBc | -62.9 dBc worst (ss_cold) | met | schematic, 20 samples at five corners |
-| amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -52.6 dBc worst (ss_cold) | met | schematic, 20 samples at five corners |
+| function_tt | stage_ramp.bad_samples | 0 | 0 | met | extracted amplifier, tt |
+| function | stage_ramp.bad_samples | 0 | 0 at all five corners | met | extracted amplifier, five corners |
+| residue_swing | stage_ramp.residue_peak_v | at most 0.6 V | 0.396 V (ff_cold) | met | extracted amplifier, five corners |
+| residue_gain | stage_ramp.gain | 3.5 to 4.5 | 4.081 (tt), 4.171 (ss_cold), 3.780 (ss_hot), 4.218 (ff_cold), 3.843 (ff_hot) | met | extracted amplifier, five corners |
+| analog_power | power.analog_uw | at most 300 uW | 221.8 uW (digital 12.0 uW) | met | extracted amplifier, tt |
+| amp_hd2 | amp_sweep.hd2_dbc | at most -44 dBc | -64.6 dBc worst (ss_hot) | met | extracted amplifier, 20 samples at five corners |
+| amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -53.4 dBc worst (ss_cold) | met | extracted amplifier, 20 samples at five corners |
 | comp_error | comp_trip.error_mv | at most 30 mV, 3 sigma | 18.8 (tt), 20.8 (ss_cold), 22.3 (ss_hot), 20.1 (ff_cold), 19.3 (ff_hot) | met | schematic, 30 samples at five corners |
 | sndr | model.sndr_db | at least 57 dB | not measured | pending, model not built | |
 | convergence | model.converge_samples | at most 2^21 | not measured | pending, model not built | |
@@ -45,15 +50,26 @@ Corner figures are nominal unless the row runs mismatch samples.
 | cal_setup | cal_flow.setup_slack_ns | at least 0 | not measured | pending, logic not built | |
 | cal_hold | cal_flow.hold_slack_ns | at least 0 | not measured | pending, logic not built | |
 | sndr_stretch | model.sndr_db | at least 60 dB | not measured | stretch | |
-| noise_stretch | noise.input_uv | at most 150 uV rms | 224 (tt), 187 (ss_cold), 260 (ss_hot), 209 (ff_cold), 261 (ff_hot) | missed, stretch | schematic .noise estimate, five corners |
+| noise_stretch | noise.input_uv | at most 150 uV rms | 210 (tt), 182 (ss_cold), 233 (ss_hot), 190 (ff_cold), 245 (ff_hot) | missed, stretch | .noise estimate, extracted amplifier, five corners |
+| gmr_amp amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -57.0 (tt), -55.4 (ss_cold), -57.7 (ff_hot) | met | extracted amplifier alone, nominal |
+| gmr_amp drc, lvs | | 0 errors, match | 0 errors (KLayout and Magic), match | met | drawn amplifier, 4416 um^2 |
 
-The planted fault (comparator 2 with its threshold taps swapped, `tests/faults/`) fails
-function_tt as it must. The noise figure is an estimate from .noise in each phase. Its kT/C part
-is 94 to 140 uV and its amplifier part 161 to 221 uV, which includes the input pair's flicker noise
-down to 1 kHz. The comparator row ran its 150 searches in 2,960 CPU-s (about 20 CPU-s each).
+The project's own configuration adds two rows. function_short (stage_short.bad_samples, 0 at tt
+on 12 held levels) gives the comparator fault a 1.5-minute check. amp_hd3_hot_high_r keeps the
+headroom case of the crossed corners: amp_hd3 with 20 samples at ss and ff with high R and C,
+85 C and 1.62 V, where it reads -47.6 dBc at worst against -44. The 16 crossings of the
+specification's ranges are run outside CI by `make crossed` (design notes, "Crossed corners"),
+and all of them meet the rows at nominal devices, with the gain between 3.69 and 4.32.
 
-The datasheet with ports, timing and the main curve is `doc/datasheet.md`. The design notes are
-in `doc/design_notes.md` and the review of the plan in `doc/design_review.rst`.
+The planted faults are caught. Comparator 2 with its threshold taps swapped
+(`tests/faults/comparator_taps_swapped.patch`) fails function_short, and neutralising devices drawn
+to the output on their own side (`tests/faults/neutralisation_same_side.patch`) fail the
+amplifier's LVS. The noise figure is an estimate from .noise in each phase. Its kT/C part is 92 to
+139 uV and its amplifier part 157 to 201 uV, which includes the input pair's flicker noise down to
+1 kHz. The comparator row ran its 150 searches at about 20 CPU-s each.
+
+The datasheet with ports, timing, the layout and the main curve is `doc/datasheet.md`. The design
+notes are in `doc/design_notes.md` and the review of the plan in `doc/design_review.rst`.
 
 ## Getting started
 
@@ -61,11 +77,13 @@ On a fresh machine with the tools below, two commands do the work:
 
 ```
 make sim      # the stage over its 128-sample ramp at tt, about 12 minutes
-make check    # what CI runs: stimulus rebuild, pytest, signoff run, pending list
+make check    # what CI runs: stimulus rebuild, amplifier layout, pytest, signoff run, pending list
 ```
 
 `bash .ci/run` installs the Python packages of `requirements.txt` first and then runs
-`make check`.
+`make check`. Other targets are `make layout` (the amplifier's GDS in build/gds), `make plots`
+(the datasheet's pictures, from the last `signoff run`) and `make crossed` (the 16 crossed
+corners, about 16 minutes with two simulations at a time, written into the design notes).
 
 ## Tools
 
@@ -75,6 +93,8 @@ make check    # what CI runs: stimulus rebuild, pytest, signoff run, pending lis
 | ngspice 45 | every simulation, one thread a run |
 | SKY130A under `PDK_ROOT` | nfet_01v8, pfet_01v8 and their low-threshold versions, res_high_po, cap_mim_m3_1 |
 | Python 3.11 | post scripts and measurements (numpy), tests (pytest), plots (matplotlib) |
+| KLayout Python module | `layout/gmr_amp.py`, run by the interpreter in `PYTHON_EXE` |
+| Magic, Netgen, KLayout DRC | run by `signoff` for the drawn amplifier's DRC, LVS and extraction |
 
 ## Repository
 
@@ -82,8 +102,9 @@ make check    # what CI runs: stimulus rebuild, pytest, signoff run, pending lis
 |---|---|
 | cells | one subcircuit a block: cdac, comparator, ladder, gmr_amp, bias_mirror |
 | stage | the stage top that wires the cells, included by the benches |
-| benches | ngspice decks, their post scripts, the comparator search, `measure/` (the measurements) and the generated dither stimulus |
-| signoff | the configuration, the locked limits and the pending list |
+| benches | ngspice decks, their post scripts, the comparator search, the crossed-corner runner, `measure/` (the measurements) and the generated dither stimulus |
+| layout | the amplifier core as a klayout.db script |
+| signoff | the two configurations (the stage, kind models, and the drawn amplifier, kind analog), the locked limits and the pending list |
 | tests | pytest tests, test inputs in `cases/`, planted faults in `faults/` |
 | doc | datasheet, design notes, design review, plots and their generator |
 
