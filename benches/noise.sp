@@ -45,7 +45,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * TOP-PLATE HOLD
 * The top plates float in phi2, so .op needs a DC path for them. Through 1e12 ohm the node's own
-* leakage set their level (0.907 V instead of 1.1 V at ss_cold), so inductors are used. They are a
+* leakage set their level (0.907 V against a vcmx of 1.1 V at ss_cold), so inductors are used. They are a
 * short at DC, resonate with 0.6 pF near 6 Hz, far below the band, and add no noise. The reference
 * is vcmx in phi1 and the stage's phi2 common mode, found by the transient, for the phi2 runs.
 vhold_src hold 0 {vcmx_v}
