@@ -2,35 +2,19 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import lfsr, spicedata, stage  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-COMPARATORS = [f"v(q{k})" for k in range(1, 8)]
-INPUT_AT_S = 44e-9
-READ_AT_S = 94e-9
 LEVELS = 12
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = spicedata.read_wrdata(run / "stage_short.txt", ["vin", "residue", "v(dith)", *COMPARATORS])
-
-    # SAMPLES
-    def at(name, offset):
-        return stage.cycle_samples(data["time"], data[name], stage.PERIOD_S, offset,
-                                   stage.WARMUP_CYCLES, LEVELS)
-
-    vin = at("vin", INPUT_AT_S)
-    residue = at("residue", READ_AT_S)
-    code = stage.code_from_bits(np.array([at(name, READ_AT_S) for name in COMPARATORS]), vdd)
-    bits = stage.code_from_bits(at("v(dith)", READ_AT_S)[np.newaxis, :], vdd)
-    drawn = lfsr.read_bits(ROOT / "benches" / "stimulus" / "dither_bits.txt")
-    if list(bits) != drawn[stage.WARMUP_CYCLES:stage.WARMUP_CYCLES + LEVELS]:
-        raise SystemExit("dither seen by the stage differs from benches/stimulus/dither_bits.txt")
+    data = spicedata.read_wrdata(run / "stage_short.txt", stage.STAGE_VECTORS)
+    vin, residue, code, bits = stage.conversions(data, vdd, LEVELS)
+    stage.check_dither(bits, lfsr.read_bits(ROOT / "benches" / "stimulus" / "dither_bits.txt"))
 
     # FIGURES
     gain, offset = stage.fit_gain(vin, code, bits, residue)

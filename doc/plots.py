@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 import matplotlib
-import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -15,22 +14,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import spicedata, stage  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-COMPARATORS = [f"v(q{k})" for k in range(1, 8)]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
 
 
 def ramp_samples(folder, corner):
-    data = spicedata.read_wrdata(folder / "stage_ramp" / corner / "stage_ramp.txt",
-                                 ["vin", "residue", "v(dith)", *COMPARATORS])
-
-    def at(name, offset):
-        return stage.cycle_samples(data["time"], data[name], stage.PERIOD_S, offset,
-                                   stage.WARMUP_CYCLES, stage.RAMP_SAMPLES)
-
-    vin = at("vin", 44e-9)
-    residue = at("residue", 94e-9)
-    code = stage.code_from_bits(np.array([at(name, 94e-9) for name in COMPARATORS]), VDD[corner])
-    bits = stage.code_from_bits(at("v(dith)", 94e-9)[np.newaxis, :], VDD[corner])
+    data = spicedata.read_wrdata(folder / "stage_ramp" / corner / "stage_ramp.txt", stage.STAGE_VECTORS)
+    vin, residue, code, bits = stage.conversions(data, VDD[corner], stage.RAMP_SAMPLES)
     return vin, code, bits, residue
 
 

@@ -3,8 +3,9 @@ import pytest
 
 from measure.lfsr import dither_bits
 from measure.stage import (
-    bad_sample_reasons, bad_samples, code_from_bits, cycle_samples, dac_level, dither_level,
-    fit_gain, ideal_code, rebuilt_input, residue_peak, stage_figures,
+    COMPARATOR_VECTORS, PERIOD_S, STAGE_VECTORS, WARMUP_CYCLES, bad_sample_reasons, bad_samples,
+    check_dither, code_from_bits, conversions, cycle_samples, dac_level, dither_level, fit_gain,
+    ideal_code, rebuilt_input, residue_peak, stage_figures,
 )
 
 VDD = 1.8
@@ -223,3 +224,51 @@ def test_code_from_bits_undecided(level):
 def test_code_from_bits_rejects(levels, vdd):
     with pytest.raises(ValueError):
         code_from_bits(levels, vdd)
+
+
+# CONVERSIONS OF A STAGE TRANSIENT
+
+def transient(count, vdd=1.8, drop=None):
+    """Two time points a conversion, at 44 ns and 94 ns, with known levels."""
+    times, columns = [], {name: [] for name in STAGE_VECTORS}
+    for cycle in range(WARMUP_CYCLES + count):
+        index = cycle - WARMUP_CYCLES
+        for offset in (44e-9, 94e-9):
+            times.append(cycle * PERIOD_S + offset)
+            columns["vin"].append(0.01 * index if offset < 50e-9 else -1.0)
+            columns["residue"].append(-0.02 * index if offset > 50e-9 else 1.0)
+            columns["v(dith)"].append(vdd if index % 2 else 0.0)
+            for k, name in enumerate(COMPARATOR_VECTORS, 1):
+                columns[name].append(vdd if k <= index % 8 else 0.0)
+    data = {"time": np.array(times), **{name: np.array(values) for name, values in columns.items()}}
+    if drop:
+        del data[drop]
+    return data
+
+
+def test_conversions_known_answer():
+    vin, residue, code, bits = conversions(transient(6), 1.8, 6)
+    assert np.allclose(vin, [0.0, 0.01, 0.02, 0.03, 0.04, 0.05])
+    assert np.allclose(residue, [0.0, -0.02, -0.04, -0.06, -0.08, -0.10])
+    assert list(code) == [0, 1, 2, 3, 4, 5]
+    assert list(bits) == [0, 1, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("drop", ["time", "residue", "v(q4)", "v(dith)"])
+def test_conversions_missing_vector(drop):
+    with pytest.raises(ValueError):
+        conversions(transient(6, drop=drop), 1.8, 6)
+
+
+def test_conversions_past_the_end():
+    with pytest.raises(ValueError):
+        conversions(transient(6), 1.8, 7)
+
+
+def test_check_dither():
+    drawn = [1, 1, 0, 0, 1, 1, 0]
+    check_dither([0, 1, 1, 0], drawn)
+    with pytest.raises(ValueError):
+        check_dither([1, 0, 1, 0], drawn)
+    with pytest.raises(ValueError):
+        check_dither([0, 1, 1, 0, 1], drawn)

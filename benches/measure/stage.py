@@ -13,6 +13,12 @@ CODES = 8
 PERIOD_S = 100e-9
 WARMUP_CYCLES = 3
 RAMP_SAMPLES = 128
+INPUT_AT_S = 44e-9
+READ_AT_S = 94e-9
+
+# VECTORS OF A STAGE TRANSIENT
+COMPARATOR_VECTORS = [f"v(q{k})" for k in range(1, 8)]
+STAGE_VECTORS = ["vin", "residue", "v(dith)", *COMPARATOR_VECTORS]
 
 
 def _vector(name, values):
@@ -148,3 +154,29 @@ def code_from_bits(levels, vdd):
                          f"({levels[comparator, sample]:.3f} V at vdd {vdd} V), "
                          f"{len(undecided)} such levels in all")
     return np.sum(levels > vdd / 2, axis=0).astype(int)
+
+
+def conversions(data, vdd, count):
+    """Input at 44 ns, residue at 94 ns, code and dither bit of each counted conversion.
+
+    data holds the time scale and STAGE_VECTORS of a stage transient, as read_wrdata returns them.
+    """
+    missing = [name for name in ["time", *STAGE_VECTORS] if name not in data]
+    if missing:
+        raise ValueError(f"stage transient lacks {missing}")
+
+    def at(name, offset):
+        return cycle_samples(data["time"], data[name], PERIOD_S, offset, WARMUP_CYCLES, count)
+
+    vin = at("vin", INPUT_AT_S)
+    residue = at("residue", READ_AT_S)
+    code = code_from_bits(np.array([at(name, READ_AT_S) for name in COMPARATOR_VECTORS]), vdd)
+    bits = code_from_bits(at("v(dith)", READ_AT_S)[np.newaxis, :], vdd)
+    return vin, residue, code, bits
+
+
+def check_dither(bits, drawn):
+    """The stage must see the committed LFSR bits of its counted conversions."""
+    expected = list(drawn[WARMUP_CYCLES:WARMUP_CYCLES + len(bits)])
+    if list(bits) != expected:
+        raise ValueError("dither seen by the stage differs from the committed LFSR bits")
