@@ -176,6 +176,34 @@ costs 0.1% of G, and the ends stayed centred, so the neutralisation was not trim
   like the other mid-rail switches, and stage_short gave 4.077 (tt), 4.167 (ss_cold), 3.776
   (ss_hot), 4.214 (ff_cold) and 3.838 (ff_hot) with offsets under 25 uV.
 
+## Amplifier layout
+
+`layout/gmr_amp.py` draws the core in 57 x 77 um. These failures were met on the way to a clean
+`signoff run signoff/gmr_amp.toml` (KLayout deck, Magic and LVS), each with its fix:
+
+- **LVS refused the schematic.** The four ideal wire-load capacitors in cells/gmr_amp.sp fail LVS.
+  They were removed, because the extraction now supplies those loads.
+- **rpm.2 in KLayout.** Each resistor had its own rpm box, 0.84 um from the next. One rpm, psdm and
+  npc box now covers each resistor group.
+- **li.5 at the ends of the source and drain strips.** The contact columns start 0.1 um inside the
+  diffusion, so li encloses them.
+- **m1.6 on gate contact pads.** Pads of 0.29 x 0.23 um were under the area rule and are now
+  0.33 x 0.29 um.
+- **nsdm.1 between the stacked cascodes.** A 0.6 um diffusion gap left 0.35 um between implants.
+  The gap is 0.8 um.
+- **capm.11 in Magic.** A met3 stub off a MIM bottom plate counted as other metal within 1.34 um.
+  This went with the MIM neutralisation capacitors.
+- **licon.9 and psdm.5a at the reset PMOS.** Its gate contact sat 0.19 um from p+ diffusion, so
+  contacts next to p+ get a longer poly neck.
+- **poly.2, npc.2 and li.3 at the MOS neutralising devices.** One contact head per finger put the
+  heads 0.11 um apart at a 0.44 um finger pitch. The fingers now share one poly bar beyond the
+  diffusion, contacted at every finger, and the bar ends reach 0.135 um past the last contacts
+  (licon.8).
+- **inp and inn open at the neutralising devices.** The gate bus stopped 0.03 um short of the
+  devices' met1 bar, which also broke m1.2. The bus now ends on the bar.
+- **LVS opens with 14 tail units and with 4 um switches,** found on scaled copies of the cell. The
+  drain buses now span every drain, and a met3 jog lands the source trunk on the switch strip.
+
 ## Open observations
 
 - Resolved: the noise bench read a stage gain of 4.68 at ss_cold against stage_ramp's 4.39. The
