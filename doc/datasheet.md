@@ -5,8 +5,9 @@ devices. A 3-bit flash with one bit of redundancy picks the coarse code, a botto
 capacitor DAC subtracts it together with a one-bit dither, and an open-loop dynamic Gm-R amplifier
 multiplies the remainder by about 4 into a 200 fF per side load. The amplifier draws current only in
 the amplify phase. Its tail copies a Widlar current derived from iref, which holds the stage gain
-within 3.7 to 4.3 over process, supply, temperature and the passive corners. What drift, HD2 and
-HD3 remain are left to a digital calibration after the stage.
+within 3.69 to 4.32 over process, supply, temperature and the passive corners (`make crossed`,
+extracted amplifier, nominal devices). What drift, HD2 and HD3 remain are left to a digital
+calibration after the stage.
 
 The amplifier core is drawn and extracted. Every stage figure here comes from the extracted
 amplifier with the schematics of the other four cells and their estimated wire loads, simulated in
