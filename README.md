@@ -23,9 +23,10 @@ passive corners. The bit-true model and the calibration logic are not built yet.
 ## Results
 
 From one `.ci/run` on a clean clone (`make check`: `signoff run` on `signoff/gmr_amp.toml` and
-`signoff/nempipe.toml`, ngspice 45, SKY130A, 8 cores). It took 21 min 8 s of wall time and
-148 CPU-min. gmr_amp ended SIGNOFF PASS in under half a minute. nempipe ended SIGNOFF OPEN in 20 min 40 s (19.5 min
-of rows on all cores and 68 s for its planted fault), with every failing row in `signoff/pending`.
+`signoff/nempipe.toml`, ngspice 45, SKY130A, 8 cores). It took 20 min 50 s of wall time and
+141 CPU-min. gmr_amp ended SIGNOFF PASS in under half a minute. nempipe ended SIGNOFF OPEN in about
+20.4 min (19.2 min of rows on all cores and 73 s for its planted fault), with every failing row in
+`signoff/pending`.
 The amplifier (gmr_amp) is simulated from its capacitance-only extraction in every stage and
 amplifier row. The other four cells are schematics with estimated wire loads. Corner figures are
 nominal unless the row runs mismatch samples.
