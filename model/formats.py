@@ -1,0 +1,56 @@
+# Word widths and fixed-point scales shared by the model and rtl/nempipe_cal.sv
+
+# LEVELS
+LSB12_V = 1.2 / 4096
+SUB_RANGE_LSB = 512
+DITHER_LSB = 64
+RESIDUE_FULL_SCALE_LSB = 1024           # back-end word, -512 to +512 at gain 4
+
+# CODES
+STAGE_CODES = 8                         # n, k2, k3, k4: 3 bits
+FLASH_CODES = 16                        # k5: 4 bits
+
+# COEFFICIENTS: signed, 2 integer bits and 32 fractional bits
+ALPHA_BITS = 35
+ALPHA_FRAC = 32
+
+# RESIDUE PATH: signed LSB12 with 6 fractional bits
+RESIDUE_FRAC = 6
+WEIGHT_BITS = 18                        # one precomputed weight, up to 1.2 x 7.5 x 128 LSB12
+SUM_BITS = 19                           # alpha1 x D_RES before the LUT terms
+MAGNITUDE_BITS = 9                      # LUT index source, saturating at 511
+MAGNITUDE_MAX = (1 << MAGNITUDE_BITS) - 1
+LUT2_INDEX_BITS = 3
+LUT3_INDEX_BITS = 4
+LUT_BITS = 12                           # one alpha2 or alpha3 entry
+
+# OUTPUT: signed LSB12 with 2 fractional bits, saturating
+OUT_FRAC = 2
+OUT_BITS = 14
+
+# ESTIMATION
+GATE_LSB = 64                           # alpha2 and alpha3 update above this dither-free residue
+STEP_FAST_SHIFT = 4                     # mu = 2^-22: D_LMS (Q.6) << 4 in Q.32 units
+STEP_SLOW_SHIFT = 0                     # mu = 2^-26
+FAST_SAMPLES = 1 << 19
+
+# AVERAGING AND BANK
+AVERAGE_SHIFT = 6                       # N = 64 samples a window
+WINDOW = 1 << AVERAGE_SHIFT
+WEIGHT_ENTRIES = 16                     # alpha1 x (k - 7.5), k = 0 to 15
+LUT2_ENTRIES = 1 << LUT2_INDEX_BITS
+LUT3_ENTRIES = 1 << LUT3_INDEX_BITS
+PRECOMPUTE_CYCLES = 16
+
+
+def to_alpha(value):
+    """Nearest coefficient word to a real value."""
+    word = round(value * (1 << ALPHA_FRAC))
+    limit = 1 << (ALPHA_BITS - 1)
+    if not -limit <= word < limit:
+        raise ValueError(f"{value} does not fit a {ALPHA_BITS}-bit coefficient")
+    return word
+
+
+def from_alpha(word):
+    return word / (1 << ALPHA_FRAC)
