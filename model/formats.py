@@ -16,8 +16,9 @@ ALPHA_FRAC = 32
 
 # RESIDUE PATH: signed LSB12 with 6 fractional bits
 RESIDUE_FRAC = 6
-WEIGHT_BITS = 18                        # one precomputed weight, up to 1.2 x 7.5 x 128 LSB12
-SUM_BITS = 19                           # alpha1 x D_RES before the LUT terms
+WEIGHT_FRAC = 13                        # weights are shifted up by as much as 7 before the sum
+WEIGHT_BITS = 18                        # alpha1 (k - 7.5), up to 1.2 x 7.5 LSB12
+SUM_BITS = 26                           # alpha1 x D_RES in Q.13, before it drops to Q.6
 MAGNITUDE_BITS = 9                      # LUT index source, saturating at 511
 MAGNITUDE_MAX = (1 << MAGNITUDE_BITS) - 1
 LUT2_INDEX_BITS = 3
@@ -28,10 +29,10 @@ LUT_BITS = 12                           # one alpha2 or alpha3 entry
 OUT_FRAC = 2
 OUT_BITS = 14
 
-# ESTIMATION
+# ESTIMATION: alpha1 alone at mu = 2^-23 for the first 2^19 samples, then all three at 2^-26
 GATE_LSB = 64                           # alpha2 and alpha3 update above this dither-free residue
-STEP_FAST_SHIFT = 4                     # mu = 2^-22: D_LMS (Q.6) << 4 in Q.32 units
-STEP_SLOW_SHIFT = 0                     # mu = 2^-26
+STEP_FAST_SHIFT = 3                     # D_LMS (Q.6) << 3 in Q.32 units is 2^-23 x D_LMS
+STEP_SLOW_SHIFT = 0
 FAST_SAMPLES = 1 << 19
 
 # AVERAGING AND BANK
