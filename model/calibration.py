@@ -88,6 +88,21 @@ def _correct_record(codes, dith, weights, lut2, lut3, out):
                              dith[t], weights, lut2, lut3)
 
 
+@numba.njit
+def _error_record(codes, dith, weights, lut2, lut3, error):
+    for t in range(dith.size):
+        _, error[t] = _correct(codes[t, 0], codes[t, 1], codes[t, 2], codes[t, 3], codes[t, 4],
+                               dith[t], weights, lut2, lut3)
+
+
+def lms_errors(codes, dith, bank):
+    """D_LMS of every sample with a fixed bank, in Q.6."""
+    codes, dith = _checked(codes, dith)
+    error = np.empty(dith.size, dtype=np.int64)
+    _error_record(codes, dith, bank.weights, bank.lut2, bank.lut3, error)
+    return error
+
+
 def correct(codes, dith, bank):
     """Output words of a record with a fixed bank."""
     codes, dith = _checked(codes, dith)
@@ -135,14 +150,6 @@ def _run(codes, dith, alpha1_start, out, ready, coefficients, trace, snapshot_ev
     taken = 0
 
     for t in range(dith.size):
-        if snapshot_every > 0 and t % snapshot_every == 0:
-            snapshots[taken, :WEIGHT_ENTRIES] = active_weights
-            snapshots[taken, WEIGHT_ENTRIES:WEIGHT_ENTRIES + LUT2_ENTRIES] = active_lut2
-            snapshots[taken, WEIGHT_ENTRIES + LUT2_ENTRIES:] = active_lut3
-            snapshot_alphas[taken, :3] = used
-            snapshot_alphas[taken, 3:] = estimate
-            taken += 1
-
         # correction with the active bank
         word, error = _correct(codes[t, 0], codes[t, 1], codes[t, 2], codes[t, 3], codes[t, 4],
                                dith[t], active_weights, active_lut2, active_lut3)
@@ -223,6 +230,14 @@ def _run(codes, dith, alpha1_start, out, ready, coefficients, trace, snapshot_ev
                 estimate[2] = _saturate(estimate[2] - step_size)
         if samples < FAST_SAMPLES:
             samples += 1
+
+        if snapshot_every > 0 and (t + 1) % snapshot_every == 0:
+            snapshots[taken, :WEIGHT_ENTRIES] = active_weights
+            snapshots[taken, WEIGHT_ENTRIES:WEIGHT_ENTRIES + LUT2_ENTRIES] = active_lut2
+            snapshots[taken, WEIGHT_ENTRIES + LUT2_ENTRIES:] = active_lut3
+            snapshot_alphas[taken, :3] = used
+            snapshot_alphas[taken, 3:] = estimate
+            taken += 1
     return taken
 
 
@@ -257,15 +272,15 @@ class Run:
 def calibrate(codes, dith, alpha1_start, snapshot_every=0, trace=False):
     """Run the calibration over a record, cycle by cycle, as rtl/nempipe_cal.sv does.
 
-    snapshot_every > 0 keeps the active bank and the coefficients at every such sample (taken
-    before that sample), for SNDR against time. trace keeps the coefficients in use every cycle.
+    snapshot_every > 0 keeps the active bank and the coefficients after every such number of
+    samples, for SNDR against time. trace keeps the coefficients in use every cycle.
     """
     codes, dith = _checked(codes, dith)
     count = dith.size
     out = np.empty(count, dtype=np.int64)
     ready = np.empty(count, dtype=np.int64)
     coefficients = np.empty((count if trace else 1, 3), dtype=np.int64)
-    taken = -(-count // snapshot_every) if snapshot_every > 0 else 0
+    taken = count // snapshot_every if snapshot_every > 0 else 0
     snapshots = np.empty((taken, WEIGHT_ENTRIES + LUT2_ENTRIES + LUT3_ENTRIES), dtype=np.int64)
     snapshot_alphas = np.empty((taken, 6), dtype=np.int64)
     _run(codes, dith, int(alpha1_start), out, ready, coefficients, trace, snapshot_every,

@@ -43,8 +43,9 @@ class StageParameters:
             raise ValueError("stage parameters must be finite")
         if self.a1 >= 0 or self.beta <= 0:
             raise ValueError("the amplifier inverts (a1 < 0) and beta is positive")
-        if self.noise_v < 0 or self.dither_v <= 0:
-            raise ValueError("noise must not be negative and the dither must be positive")
+        # a dither step of any size or sign is a stage that the calibration must cope with
+        if self.noise_v < 0:
+            raise ValueError("noise must not be negative")
 
     @property
     def gain(self):
