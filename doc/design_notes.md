@@ -278,3 +278,42 @@ Extremes over the crossings that ran:
 - highest stage gain: 4.315 (ss_1.98v_-20c_high)
 - largest trip error (mV): 4.25 (ff_1.62v_85c_high)
 <!-- crossed corners: end -->
+
+## Calibration schedule
+
+The estimators follow the letter's equations (3) and (5): each step is mu times the dither's sign
+times D_LMS, or times abs(D_LMS) for alpha2. The dither enters the residue with a minus sign
+(dith = 1 adds 18.75 mV to the DAC level), so the sign taken is -1 for dith = 1. The schedule was
+chosen on the model with ideal stages at gain 3.5 to 4.5, HD2 and HD3 between 0 and -44 dBc,
+190 to 200 uV of input noise and a -0.5 dBFS sine near 1 MHz, judging each choice by the R12 rule
+(`benches/measure/convergence.py`). The figures below are from those model runs.
+
+- First cut: 2^-22 for 2^19 samples, then 2^-26, all three coefficients from the start. From the far
+  start (alpha1 = 4/4.5 at G = 3.5) alpha1 and alpha3 settled at 1.094 and 0.205 (the true values
+  are 1.143 and 0), with SNDR at 50 to 53 dB after 2^22 samples. alpha1 and alpha3 are driven by the
+  same error, and the gated samples differ little from the whole set, so one combination of the
+  two settles fast and the other about 40 times slower than alpha1 alone. While alpha1 closes a
+  22% error, alpha3 integrates that error too and lands on the slow combination, where it stays.
+  Fix: alpha2 and alpha3 update only in the second gear.
+- Second cut: alpha2 and alpha3 held for 2^18 samples. Both starts then ended alike, but the run
+  needed 2.4M samples by the R12 rule. At 2^-22 alpha1 wanders by about 0.65% rms, the switch to
+  2^-26 freezes whatever error it has at that moment, and the slow gear needs about a million
+  samples to remove it. A slow gear of 2^-25 recovers faster but wanders enough (0.23%) that SNDR
+  moves by more than 1 dB between checkpoints. Fix: a first gear of 2^-23 (0.47% rms wander,
+  still settled from a 16% error within 2^19 samples), then 2^-26.
+- Kept: alpha1 alone at 2^-23 for 2^19 samples, then all three at 2^-26, alpha2 and alpha3 gated at
+  64 LSB12 on the dither-free residue. The ideal stages converged in 0.52M to 1.9M samples, the last
+  being G = 3.5 from the far start with HD2 and HD3 both at -44 dBc.
+
+Note that alpha3 still moves only along the slow combination, so within a run of 2^22 samples it
+stays close to zero and alpha1 absorbs the mean slope of the stage's HD3. With HD3 at -44 dBc and
+comparator errors of 30 mV, SNDR is then 54 dB and INL 1.7 LSB; at the amplifier's own HD3 (about
+-55 dBc) the loss is below 1 dB. tests/test_model.py checks that alpha3's mean update points to a
+known HD3 from both sides; it does not wait for alpha3 to arrive.
+
+## Calibration word widths
+
+- The first bank held alpha1 (k - 7.5) with 6 fractional bits, and the correction shifted it up by 7
+  for k2. A truncation of 1/64 LSB12 became up to 2 LSB12 per code, and SNDR at checkpoints jumped
+  between two values 4 to 5 dB apart as the last bit of alpha1 toggled. Fix: the weights carry 13
+  fractional bits and the sum drops to 6 after the shifts.
