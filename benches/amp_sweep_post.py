@@ -9,15 +9,18 @@ POINTS = 33
 SPAN_V = 0.075
 
 
-def main():
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "amp_sweep.txt")
+def coefficients(path):
+    """a0 to a3 of the cubic fitted to a written sweep, after checking its points."""
     x, y = fit.read_sweep(path)
     if x.size != POINTS:
-        raise SystemExit(f"{path}: expected {POINTS} points, got {x.size}")
+        raise ValueError(f"{path}: expected {POINTS} points, got {x.size}")
     if abs(x[0] + SPAN_V) > 1e-6 or abs(x[-1] - SPAN_V) > 1e-6:
-        raise SystemExit(f"{path}: sweep does not span +-{SPAN_V} V")
+        raise ValueError(f"{path}: sweep does not span +-{SPAN_V} V")
+    return fit.cubic(x, y)
 
-    _, a1, a2, a3 = fit.cubic(x, y)
+
+def main():
+    _, a1, a2, a3 = coefficients(os.path.join(os.environ["SIGNOFF_DIR"], "amp_sweep.txt"))
     hd2, hd3 = fit.harmonics_dbc(a1, a2, a3)
     print(f"hd2_dbc = {hd2:.3f}")
     print(f"hd3_dbc = {hd3:.3f}")
