@@ -44,7 +44,7 @@ nominal unless the row runs mismatch samples.
 | sndr | model.sndr_db | at least 57 dB | not measured | pending, model not built | |
 | convergence | model.converge_samples | at most 2^21 | not measured | pending, model not built | |
 | inl | model.inl_lsb | at most 1 LSB at 10 b | not measured | pending, model not built | |
-| model_match | model_match.residue_rms_mv | at most 2 mV | not measured | pending, model not built | |
+| model_match | model_match.residue_rms_mv | at most 2 mV | 0.227 mV rms, 0.338 mV largest | met | extracted amplifier against the stage model, tt |
 | cal_bit_true | cal_rtl.mismatches | 0 | not measured | pending, logic not built | |
 | cal_reset | cal_reset.unknown_outputs | 0 | not measured | pending, logic not built | |
 | cal_route | cal_flow.route_violations | 0 | not measured | pending, logic not built | |
