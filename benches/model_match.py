@@ -3,7 +3,6 @@ import resource
 import sys
 from pathlib import Path
 
-# The model package must be found ahead of benches/model.py, which has the same name.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.stage import SUB_RANGE_V, StageParameters, residue_volts  # noqa: E402

@@ -1,16 +1,18 @@
+import json
 import math
 import os
 import resource
 import sys
 from pathlib import Path
 
-# The model package must be found ahead of this script, which has the same name.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.stage import DAC_STEP_V, StageParameters  # noqa: E402
 
 import blocks  # noqa: E402
 from model_figures import run_model  # noqa: E402
+
+PARAMETERS_FILE = "parameters.json"     # read by doc/plots.py
 
 
 def parameters(folder, header, netlist, vdd):
@@ -39,14 +41,21 @@ def main():
     params, found, measured_trips = parameters(folder, os.environ["SIGNOFF_HEADER"],
                                                os.environ["SIGNOFF_NETLIST"], vdd)
 
+    (folder / PARAMETERS_FILE).write_text(json.dumps({
+        "a1": params.a1, "a2": params.a2, "a3": params.a3, "beta": params.beta,
+        "dac_levels_v": params.dac_levels_v, "dither_v": params.dither_v,
+        "trips_v": params.trips_v, "noise_v": params.noise_v, "sources": params.sources}, indent=1))
+
     # MODEL FIGURES
-    figures = run_model(params)
+    figures, notes = run_model(params)
     if not figures:
         raise RuntimeError("the model returned no figures")
     for name, value in figures.items():
         if not math.isfinite(value):
             raise RuntimeError(f"the model gave {name} = {value}")
         print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
 
     # PARAMETERS
     print(f"a1 = {params.a1:.6g}")
