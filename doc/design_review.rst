@@ -7,8 +7,7 @@ they could show. A second reading of the plan added R12. R13 to R16 came from re
 stage: its netlists, the stage-ramp waveforms of a CI run at every corner, and a least-squares fit of
 the residue against the amplifier input with one offset per code. R17 to R19 came from working the
 model, the calibration and the CI time through by arithmetic. The table keeps each finding, the
-change it made, and the test or run that covers it. Where the cover comes with a part that is not built
-yet, the row says so, and that part stands in ``signoff/pending``.
+change it made, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +25,16 @@ yet, the row says so, and that part stands in ``signoff/pending``.
        dither-correlated alpha1 loop had no zero.
      - Output = 512(n - 3.5) + corrected residue + dither. D_LMS removes the dither with the
        same sign.
-     - Model and calibration logic, not built yet: a model test on an ideal stage (both dither
-       values rebuild the input within one LSB12), model.sndr_db and cal_rtl.mismatches.
-       The stage bench already rebuilds the input as DAC + dither + residue/G
-       (stage_ramp.bad_samples).
+     - tests/test_calibration.py (an ideal stage rebuilds the input within one LSB12 for both
+       dither values), model.sndr_db at five corners and cal_rtl.mismatches. The stage bench
+       rebuilds the input as DAC + dither + residue/G (stage_ramp.bad_samples).
    * - R2
      - serious
      - Bottom-plate sampling inverts, so with a non-inverting amplifier the stage gain reads
        -4.0 and a model built on the signed a1 misses the transistors by 350 mV a sample.
-     - gmr_amp inverts (outp is the drain of the inp device). The model will use G = -a1 beta.
-     - stage_ramp.gain (positive, 3.5 to 4.5) and the signed a1 printed by amp_sweep.
-       model_match.residue_rms_mv comes with the model.
+     - gmr_amp inverts (outp is the drain of the inp device). The model uses G = -a1 beta.
+     - stage_ramp.gain (positive, 3.5 to 4.5), the signed a1 printed by amp_sweep, and
+       model_match.residue_rms_mv.
    * - R3
      - serious
      - A strobe at 44 ns kicks about 31 fC onto each input line before the top-plate switch has
@@ -56,15 +54,18 @@ yet, the row says so, and that part stands in ``signoff/pending``.
      - A gate at 256 LSB12 on alpha2 and alpha3 sat at the edge of the ideal residue, where the
        dither sign always equals the error sign, and alpha3 ran to its limit.
      - The gate is on the dither-free residue at 64 LSB12.
-     - Model, not built yet: a test with HD2 = HD3 = 0 (estimates stay near zero) and with known
-       HD (they converge to it).
+     - tests/test_model.py: with HD2 = HD3 = 0 the estimates stay near zero, alpha2 converges to
+       a known HD2 of either sign, and alpha3's mean update points to a known HD3 from both sides.
+       alpha3 itself moves too slowly to arrive within a run (design notes, "Calibration
+       schedule"). model.sndr_db at five corners.
    * - R6
      - serious
      - One LMS step cannot both converge from a 27% alpha1 error in 2^21 samples and hold alpha1
        within 0.3%, so a 0.5 dB convergence test never passes.
      - Two step sizes (2^-22, then 2^-26), correction from averaged coefficients, convergence
        judged within 1 dB of the value at 2^22 samples.
-     - Model, not built yet: model.converge_samples from both ends at every corner.
+     - model.converge_samples from both ends at every corner. The kept schedule is alpha1 alone at
+       2^-23 for 2^19 samples, then all three at 2^-26 (design notes, "Calibration schedule").
    * - R7
      - serious
      - Noise was budgeted as kT/C on C_T alone. Referred to the input it is 2kT/(beta C_T),
@@ -83,19 +84,21 @@ yet, the row says so, and that part stands in ``signoff/pending``.
      - Reading the residue at 95 ns, as the tails turn off, moves it by more than an output LSB
        for 10 ps of skew.
      - The residue is read at 94 ns.
-     - stage_ramp (read at 94 ns), and model_match once the model exists.
+     - stage_ramp (read at 94 ns) and model_match.residue_rms_mv.
    * - R10
      - minor
      - Precomputed entries rewritten one a cycle mixed old and new alpha1 for 28 cycles, and
        never finished for N < 32.
      - A shadow bank swapped in one cycle, N >= 32, and the model follows the same schedule.
-     - Calibration logic, not built yet: cal_rtl.mismatches across an update boundary.
+     - cal_rtl.mismatches on a record of 2^19 + 8192 samples, which crosses more than 8,000 bank
+       swaps and the change of step size.
    * - R11
      - minor
      - The SNDR budget used the full-scale figure, quantisation at G = 4 and no LUT word width.
      - Budget corrected to about 61 dB. The LUT index is the 3 and 4 MSBs of a 9-bit
        magnitude.
-     - Model, not built yet: model.sndr_db and a test of the LUT error on a known cubic.
+     - model.sndr_db and tests/test_model.py (LUT entries at the bin centres, and the largest LUT
+       error on a known cubic against its value by hand).
    * - R12
      - serious
      - A calibration stuck at its start passes the convergence figure. At G = 3.5 from the
@@ -105,7 +108,9 @@ yet, the row says so, and that part stands in ``signoff/pending``.
      - A start counts as converged only at a checkpoint from which SNDR stays within 1 dB of
        its 2^22 value and at or above 57 dB. A start that never gets there reports a failing
        count. model.sndr_db is the worse of the two starts.
-     - Model, not built yet: listed in signoff/pending with the model rows.
+     - model.converge_samples and model.sndr_db. benches/measure/convergence.py holds the rule,
+       and tests/test_convergence.py tries it on a stuck estimator, a converging one and one that
+       converges and then drifts. The planted dither fault leaves both starts unsettled.
    * - R13
      - serious
      - The gain spread leaves nothing for extraction. residue_gain is 3.497 at ss_hot on the
@@ -126,7 +131,9 @@ yet, the row says so, and that part stands in ``signoff/pending``.
        levels are 0.1% off ideal (0.6 mV a code step at the output at tt, from a least-squares
        fit of the ramp with one offset per code), which alone takes 1.35 mV rms of the 2 mV.
      - The model takes the DAC and dither weights from a short stage run at the corner.
-     - Model, not built yet: model_match.residue_rms_mv.
+     - model_match.residue_rms_mv. benches/stage_weights.sp holds each code with both dither
+       values, and benches/measure/weights.py fits beta, the eight levels and the dither
+       (tests/test_weights.py).
    * - R15
      - minor
      - The noise bench read G = 4.68 at ss_cold against 4.39 in stage_ramp, so the
@@ -154,15 +161,16 @@ yet, the row says so, and that part stands in ``signoff/pending``.
      - The update of equations (3) and (5) of "A Low-Cost and Low-Latency Inter-Stage
        Nonlinearity Error Calibration Algorithm for Pipelined ADCs": the dither's sign times the
        error's value.
-     - Model and calibration logic, not built yet: model.converge_samples from both starts.
+     - model.converge_samples from both starts and cal_rtl.mismatches (the RTL follows the same
+       law bit for bit).
    * - R18
      - minor
      - At ff_cold (G = 4.45) with 30 mV comparator errors, abs(alpha1 x D_RES) reaches 537 from
        the 4/3.5 start, beyond the 9-bit LUT index. A wrapped index reads the entry for zero and
        biases the alpha2 and alpha3 updates.
      - The magnitude saturates at 511 in the model and the RTL.
-     - Model and calibration logic, not built yet: a model test at the largest residue and
-       cal_rtl.mismatches.
+     - tests/test_calibration.py (the record's stage at G = 4.45 from the 4/3.5 start reaches the
+       saturated index) and cal_rtl.mismatches on that record.
    * - R19
      - serious
      - CI would take about 42 minutes. ``make check`` took about 28 minutes for the stage's
