@@ -14,6 +14,7 @@ check: setup build layout test signoff pending
 build:
 	$(PYTHON) benches/gen_stimulus.py --out build/stimulus
 	diff -r build/stimulus benches/stimulus
+	$(PYTHON) -m model.record --out build/cal/record.txt
 
 # The layout needs KLayout's Python module, which $(PYTHON_EXE) has and $(PYTHON) may not.
 layout:
