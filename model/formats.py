@@ -14,16 +14,17 @@ FLASH_CODES = 16                        # k5: 4 bits
 ALPHA_BITS = 35
 ALPHA_FRAC = 32
 
-# RESIDUE PATH: signed LSB12 with 6 fractional bits
+# RESIDUE PATH: signed LSB12 with 6 fractional bits. Entries and sums are sized for any
+# coefficient that the saturating estimators can hold (+-4), so no word can wrap.
 RESIDUE_FRAC = 6
 WEIGHT_FRAC = 13                        # weights are shifted up by as much as 7 before the sum
-WEIGHT_BITS = 18                        # alpha1 (k - 7.5), up to 1.2 x 7.5 LSB12
-SUM_BITS = 26                           # alpha1 x D_RES in Q.13, before it drops to Q.6
+WEIGHT_BITS = 19                        # alpha1 (k - 7.5), up to 4 x 7.5 LSB12
+SUM_BITS = 28                           # alpha1 x D_RES in Q.13, before it drops to Q.6
 MAGNITUDE_BITS = 9                      # LUT index source, saturating at 511
 MAGNITUDE_MAX = (1 << MAGNITUDE_BITS) - 1
 LUT2_INDEX_BITS = 3
 LUT3_INDEX_BITS = 4
-LUT_BITS = 12                           # one alpha2 or alpha3 entry
+LUT_BITS = 18                           # one alpha2 or alpha3 entry, up to 4 x 465.5 LSB12
 
 # OUTPUT: signed LSB12 with 2 fractional bits, saturating
 OUT_FRAC = 2

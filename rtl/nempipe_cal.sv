@@ -17,12 +17,12 @@ module nempipe_cal (
   localparam int ALPHA_FRAC        = 32;
   localparam int RESIDUE_FRAC      = 6;
   localparam int WEIGHT_FRAC       = 13;
-  localparam int WEIGHT_BITS       = 18;
-  localparam int SUM_BITS          = 26;
+  localparam int WEIGHT_BITS       = 19;
+  localparam int SUM_BITS          = 28;
   localparam int MAGNITUDE_BITS    = 9;
   localparam int LUT2_INDEX_BITS   = 3;
   localparam int LUT3_INDEX_BITS   = 4;
-  localparam int LUT_BITS          = 12;
+  localparam int LUT_BITS          = 18;
   localparam int WEIGHT_INDEX_BITS = 4;
   localparam int OUT_FRAC          = 2;
   localparam int OUT_BITS          = 14;
@@ -101,7 +101,7 @@ module nempipe_cal (
   logic        [RAW_MAGNITUDE_BITS-1:0] raw_magnitude;
   logic        [MAGNITUDE_BITS-1:0]     magnitude;
   logic signed [LUT_BITS-1:0]           even, odd_entry;
-  logic signed [LUT_BITS:0]             odd;          // one bit wider, so that -(-2048) fits
+  logic signed [LUT_BITS:0]             odd;          // one bit wider, so that the most negative entry negates
   logic signed [LEVEL_BITS-1:0]         level, total;
   logic signed [WIDE_OUT_BITS-1:0]      wide_out;
   logic signed [OUT_BITS-1:0]           out_word;

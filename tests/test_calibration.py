@@ -46,9 +46,10 @@ def test_first_swap_is_the_precomputed_bank(interpreted):
 
     # the shadow bank is swapped in at sample 17 and used from sample 18
     assert not run.ready[:18].any() and run.ready[18:].all()
-    assert not run.banks[1].weights.any()
-    assert same_bank(run.banks[2], precompute(start, 0, 0))
-    assert list(run.used[2]) == [start, 0, 0]
+    # snapshots are taken after every 16 samples
+    assert not run.banks[0].weights.any()
+    assert same_bank(run.banks[1], precompute(start, 0, 0))
+    assert list(run.used[1]) == [start, 0, 0]
     assert list(run.coefficients[17]) == [0, 0, 0]
     assert list(run.coefficients[18]) == [start, 0, 0]
 
@@ -58,10 +59,10 @@ def test_second_swap_is_the_precomputed_bank_of_the_average(interpreted):
     run = calibrate(codes, dith, to_alpha(START), snapshot_every=16)
 
     # the first window's average is loaded at sample 64 and swapped in at 81
-    average = run.used[6]
+    average = run.used[5]
     assert average[0] != to_alpha(START)
-    assert same_bank(run.banks[6], precompute(*(int(value) for value in average)))
-    assert not same_bank(run.banks[5], run.banks[6])
+    assert same_bank(run.banks[5], precompute(*(int(value) for value in average)))
+    assert not same_bank(run.banks[4], run.banks[5])
 
 
 def test_precompute_known_entries():
