@@ -317,3 +317,31 @@ known HD3 from both sides; it does not wait for alpha3 to arrive.
   for k2. A truncation of 1/64 LSB12 became up to 2 LSB12 per code, and SNDR at checkpoints jumped
   between two values 4 to 5 dB apart as the last bit of alpha1 toggled. Fix: the weights carry 13
   fractional bits and the sum drops to 6 after the shifts.
+- The RTL first held LUT entries of 12 bits and weights of 18, enough for the coefficients that the
+  record reaches (alpha2 and alpha3 below 4e-4) but not for alpha3 at an HD3 of -44 dBc (0.075),
+  where an entry would have wrapped while the model, in 64-bit integers, did not. Fix: every entry
+  and sum is sized for the full range of the saturating estimators (+-4), weights of 19 bits, LUT
+  entries of 18 and the weight sum of 28.
+
+## Calibration logic in Icarus
+
+- Icarus 13 does not accept a whole unpacked array in a nonblocking assignment ("type doesn't match
+  the context type"). The bank swap copies entry by entry in for loops.
+- Icarus functions take inputs only, so the testbench's line reader is a task.
+- Icarus prints "sorry: constant selects in always_* processes are not fully supported". It only
+  widens the sensitivity list; the compile log keeps it.
+- The reset test was tried against two deliberate omissions in a scratch copy: with ready left out
+  of the reset it counted 18 unknown bits, and with LUT3's active entries left out it counted 252.
+
+## Model bench
+
+- A bench script named benches/model.py shadowed the model package for every import made with
+  benches/ on the path. The script is benches/model_bench.py.
+- model_match read 0.227 mV rms at tt on its first run. What remains is an almost constant
+  -0.22 mV in every code, the ramp's slope (94.5 uV/ns) times an effective sampling instant 0.58 ns
+  before the 44 ns read, which is the input's tracking lag. On a sine this is a phase shift, so it
+  is not modelled. Ideal DAC levels with the fitted beta would read 1.73 mV rms, and with the noise
+  bench's beta 2.15 mV, so the weights from benches/stage_weights.sp are what holds the row (R14).
+- The fitted DAC levels at tt sit 0.12% short of ideal as a scale error, and the dither is short by
+  the same ratio. beta from the fit (0.8665) is 0.65% above the noise bench's, because it also takes
+  in the amplifier's gain at the stage's phi2 common mode (0.983 V) rather than at vcmx.
