@@ -53,7 +53,7 @@ def main():
     for name, value in figures.items():
         if not math.isfinite(value):
             raise RuntimeError(f"the model gave {name} = {value}")
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
     for note in notes:
         print(note)
 

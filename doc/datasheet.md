@@ -1,13 +1,15 @@
-# nempipe stage datasheet
+# nempipe datasheet
 
 nempipe is the first stage of a 10 MS/s, 12-bit pipelined ADC in SKY130, built from 1.8 V core
-devices. A 3-bit flash with one bit of redundancy picks the coarse code, a bottom-plate-sampled MIM
+devices, with the calibration logic that corrects it. A 3-bit flash with one bit of redundancy picks the coarse code, a bottom-plate-sampled MIM
 capacitor DAC subtracts it together with a one-bit dither, and an open-loop dynamic Gm-R amplifier
 multiplies the remainder by about 4 into a 200 fF per side load. The amplifier draws current only in
 the amplify phase. Its tail copies a Widlar current derived from iref, which holds the stage gain
 within 3.69 to 4.32 over process, supply, temperature and the passive corners (`make crossed`,
-extracted amplifier, nominal devices). What drift, HD2 and HD3 remain are left to a digital
-calibration after the stage.
+extracted amplifier, nominal devices). What drift, HD2 and HD3 remain are removed after the
+stage by `rtl/nempipe_cal.sv`, a dither-based LMS calibration with a LUT correction and no
+multiplier ("A Low-Cost and Low-Latency Inter-Stage Nonlinearity Error Calibration Algorithm for
+Pipelined ADCs", Electronics Letters, 2025, sections 2 and 3).
 
 The amplifier core is drawn and extracted. Every stage figure here comes from the extracted
 amplifier with the schematics of the other four cells and their estimated wire loads, simulated in
@@ -45,6 +47,45 @@ One conversion takes 100 ns. Edges of 100 ps are assumed at the pins.
 
 The residue is read at 94 ns. The stage gain G is the residue over (input - DAC level - dither),
 where the DAC level is (2n - 7) x 75 mV for n comparators high and the dither is +-18.75 mV.
+
+## Calibration logic
+
+`rtl/nempipe_cal.sv` takes one conversion a clock at the sample rate: the stage's code n, the
+dither bit and the back-end codes k2 to k5 of the same sample, aligned by the user. The back end is
+three 8-level gain-4 stages and a 4-bit flash, so D_RES = 128(k2 - 3.5) + 32(k3 - 3.5) +
+8(k4 - 3.5) + (k5 - 7.5) in LSB12. The output is 512(n - 3.5) + dither + alpha1 D_RES +
+alpha2 LUT2 + alpha3 LUT3, rounded to a quarter LSB12 and saturated. The bit-true model is in
+`model/`, and `model/formats.py` holds every word width.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | sample clock, 10 MHz |
+| rst_n | in | 1 | synchronous reset, active low |
+| alpha1_start | in | 35, signed Q2.32 | alpha1 estimate loaded while rst_n is low (4/G of the expected gain) |
+| n | in | 3 | first-stage code, comparators high |
+| dith | in | 1 | dither bit of the same conversion |
+| k2, k3, k4 | in | 3 each | back-end stage codes |
+| k5 | in | 4 | back-end flash code |
+| dout | out | 14, signed | corrected sample in quarter LSB12, -2048 to +2047.75 LSB12 |
+| alpha1, alpha2, alpha3 | out | 35 each, signed Q2.32 | averaged coefficients of the bank in use |
+| ready | out | 1 | high from the first bank swap on (the 19th clock after reset) |
+
+Every output is registered. The edge that takes a sample also registers its dout, so dout follows
+its inputs by one clock. The estimates follow the letter's equations (3) and (5), with the sign of
+the dither as it enters the residue and the error word D_LMS = corrected residue + dither.
+
+| item | value |
+|---|---|
+| alpha1 step | 2^-23 for the first 2^19 samples, then 2^-26 |
+| alpha2 and alpha3 steps | 2^-26, from sample 2^19 on |
+| alpha2 and alpha3 gate | abs(D_LMS) above 64 LSB12 |
+| averaging | N = 64 samples, then 16 cycles of precompute into the shadow bank |
+| bank swap | one clock, 17 clocks after each average |
+| correction | 16 weights alpha1 (k - 7.5), LUT2 of 8 and LUT3 of 16 entries, indexed by the 3 and 4 MSBs of abs(alpha1 D_RES) saturated at 511 |
+
+Note that alpha3 settles along a slow direction shared with alpha1, so within the 2^22 samples of
+the convergence run it moves little and alpha1 takes up the mean slope of the amplifier's HD3. At
+the amplifier's own HD3 this costs less than 1 dB of SNDR (design notes, "Calibration schedule").
 
 ## Curves
 
