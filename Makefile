@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim check build layout test signoff pending plots clean
+.PHONY: setup sim check build layout test signoff pending plots flow clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,6 +35,10 @@ signoff:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# The calibration logic through the stock OpenROAD flow, results in build/flow
+flow:
+	$(PYTHON) flow/cal_flow.py
 
 plots: layout
 	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds --png doc/gmr_amp_layout.png

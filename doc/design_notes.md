@@ -345,3 +345,17 @@ known HD3 from both sides; it does not wait for alpha3 to arrive.
 - The fitted DAC levels at tt sit 0.12% short of ideal as a scale error, and the dither is short by
   the same ratio. beta from the fit (0.8665) is 0.65% above the noise bench's, because it also takes
   in the amplifier's gain at the stage's phi2 common mode (0.983 V) rather than at vcmx.
+
+## Calibration logic flow
+
+- The stock flow on rtl/nempipe_cal.sv places about 11,000 cells (2,160 flip-flops, most of them in
+  the two banks). Pin access runs twice, once before global routing and once before detailed
+  routing, at about 13 CPU-min each, and the detailed router needs 7 or 8 iterations (4,700
+  violations after the first). A run takes 70 to 107 CPU-min, so the bench allows 90 minutes and
+  the flow four threads.
+- Placing at 25% instead of 40% did not lower the first iteration's violations (4,689 against
+  4,806), so the die stays at 40%. At 25% the router held 5 violations for two iterations before
+  it cleared them.
+- The stock flow repairs one corner. With CORNERS = slow fast and a hold margin of 0.1 ns, the
+  routed design meets setup by 23 ns and hold by 0.22 ns at the fast corner, with a 5% derate and
+  each corner's own extraction (flow/slack.tcl).
