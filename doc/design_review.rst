@@ -182,5 +182,8 @@ change it made, and the test or run that covers it.
        12-minute ramp, and the layout fault fails the amplifier's LVS. A model row can take the
        comparator fault once the model sees the trips. A longer largest time step did not shorten
        the stage transients (54 CPU-s at 2, 4 and 8 ns on a 13-cycle run), so the ramp keeps 2 ns.
-     - The CI wall time of each configuration, recorded with the results. The model and the flow
-       are not built yet.
+     - The CI wall time of each configuration, recorded with the results. With the model, the
+       logic and the flow built, the clean-clone run took 52 minutes (another OpenROAD run held
+       two cores): gmr_amp under half a minute, nempipe 43.6 minutes of rows and 7.4 of faults.
+       The flow costs 62 CPU-min and starts 20 minutes in, after the rows before it in the limits
+       file, so the run stays above the 30-minute aim.

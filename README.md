@@ -5,31 +5,37 @@ low-power image-sensor readout. It replaces the closed-loop MDAC with an open-lo
 residue amplifier, which draws current only in the amplify phase. A 3-bit flash with one bit of
 redundancy picks the coarse code, a bottom-plate-sampled MIM capacitor DAC subtracts it with a
 one-bit dither, and the amplifier multiplies the remainder by about 4 into a 200 fF per side load.
-The amplifier's gain drift, HD2 and HD3 are to be corrected after the stage by a LUT and
+The amplifier's gain drift, HD2 and HD3 are corrected after the stage by a LUT and
 precomputation calibration with no multiplier in the conversion path ("A Low-Cost and Low-Latency
 Inter-Stage Nonlinearity Error Calibration Algorithm for Pipelined ADCs", Electronics Letters,
-2025, sections 2 and 3). The stage is built as transistors, and the amplifier core is drawn,
-extracted and simulated in the stage. A Widlar copy of the reference current sets the amplifier's
-tail, which holds the stage gain between 3.7 and 4.3 over process, supply, temperature and the
-passive corners. The bit-true model and the calibration logic are not built yet.
+2025, sections 2 and 3), in one SystemVerilog module, `rtl/nempipe_cal.sv`. The stage is built as
+transistors, and the amplifier core is drawn, extracted and simulated in the stage. A Widlar copy
+of the reference current sets the amplifier's tail, which holds the stage gain between 3.7 and 4.3
+over process, supply, temperature and the passive corners. A bit-true Python model of the stage,
+an ideal back end and the calibration takes its parameters from block simulations at each corner,
+judges SNDR, convergence and INL, and writes the record that the logic must match bit for bit.
 
 ```
  vinp,vinn --200R--+--> cdac (33 MIM units a side) --topp,topn--> gmr_amp --outp,outn--> 200 fF a side
-                   |      ^ q1..q7, dith, phi1, phi1e, phi2              ^ vbn, vbc
+                   |      ^ q1..q7, dith, phi1, phi1e, phi2              ^ vbn, vbc       (next stages)
                    +--> comparator x7 (strobe) --q1..q7-->               bias_mirror <-- iref 10 uA
  vrefp,vrefn --> ladder --tap1..tap7--> comparators
+ n, dith, k2..k5 --> nempipe_cal (LMS estimators, averaging, shadow bank, LUT correction) --> dout
 ```
 
 ## Results
 
 From one `.ci/run` on a clean clone (`make check`: `signoff run` on `signoff/gmr_amp.toml` and
-`signoff/nempipe.toml`, ngspice 45, SKY130A, 8 cores). It took 20 min 50 s of wall time and
-141 CPU-min. gmr_amp ended SIGNOFF PASS in under half a minute. nempipe ended SIGNOFF OPEN in about
-20.4 min (19.2 min of rows on all cores and 73 s for its planted fault), with every failing row in
-`signoff/pending`.
+`signoff/nempipe.toml`, ngspice 45, SKY130A, 8 cores). It took 51 min 56 s of wall time, while
+another OpenROAD run held two of the cores throughout. Both configurations ended SIGNOFF PASS, and
+`signoff/pending` is empty. gmr_amp took under half a minute. nempipe took about 51 min: 43.6 min
+for its rows and 7.4 min for its three planted faults. The rows are started in the order of the
+limits file, so the calibration flow (62 CPU-min, 23.5 min of wall time on four threads) began
+20 minutes in, after the ramps and the mismatch samples, and ends the row phase.
 The amplifier (gmr_amp) is simulated from its capacitance-only extraction in every stage and
-amplifier row. The other four cells are schematics with estimated wire loads. Corner figures are
-nominal unless the row runs mismatch samples.
+amplifier row. The other four cells are schematics with estimated wire loads. Model rows run the
+bit-true model at the block parameters that the model bench simulates at each corner. Corner
+figures are nominal unless the row runs mismatch samples.
 
 | row | figure | limit | result | status | source |
 |---|---|---|---|---|---|
@@ -41,16 +47,16 @@ nominal unless the row runs mismatch samples.
 | amp_hd2 | amp_sweep.hd2_dbc | at most -44 dBc | -64.6 dBc worst (ss_hot) | met | extracted amplifier, 20 samples at five corners |
 | amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -53.4 dBc worst (ss_cold) | met | extracted amplifier, 20 samples at five corners |
 | comp_error | comp_trip.error_mv | at most 30 mV, 3 sigma | 18.8 (tt), 20.8 (ss_cold), 22.3 (ss_hot), 20.1 (ff_cold), 19.3 (ff_hot) | met | schematic, 30 samples at five corners |
-| sndr | model.sndr_db | at least 57 dB | not measured | pending, model not built | |
-| convergence | model.converge_samples | at most 2^21 | not measured | pending, model not built | |
-| inl | model.inl_lsb | at most 1 LSB at 10 b | not measured | pending, model not built | |
-| model_match | model_match.residue_rms_mv | at most 2 mV | 0.227 mV rms, 0.338 mV largest | met | extracted amplifier against the stage model, tt |
-| cal_bit_true | cal_rtl.mismatches | 0 | not measured | pending, logic not built | |
-| cal_reset | cal_reset.unknown_outputs | 0 | not measured | pending, logic not built | |
-| cal_route | cal_flow.route_violations | 0 | not measured | pending, logic not built | |
-| cal_setup | cal_flow.setup_slack_ns | at least 0 | not measured | pending, logic not built | |
-| cal_hold | cal_flow.hold_slack_ns | at least 0 | not measured | pending, logic not built | |
-| sndr_stretch | model.sndr_db | at least 60 dB | not measured | stretch | |
+| sndr | model.sndr_db | at least 57 dB | 62.75 (tt), 62.53 (ss_cold), 60.96 (ss_hot), 62.40 (ff_cold), 62.09 (ff_hot) | met | model at each corner's block parameters (extracted amplifier) |
+| convergence | model.converge_samples | at most 2^21 (2097152) | 1310720 (tt), 1245184 (ss_cold), 1310720 (ss_hot), 1048576 (ff_cold), 1245184 (ff_hot) | met | model, worse of the starts 4/3.5 and 4/4.5 |
+| inl | model.inl_lsb | at most 1 LSB at 10 b | 0.41 (tt), 0.46 (ss_cold), 0.56 (ss_hot), 0.53 (ff_cold), 0.36 (ff_hot) | met | model, ramp histogram of 2^17 samples |
+| model_match | model_match.residue_rms_mv | at most 2 mV | 0.227 mV rms | met | extracted amplifier against the stage model, tt |
+| cal_bit_true | cal_rtl.mismatches | 0 | 0 over 532480 samples and 8320 bank swaps | met | Icarus against the model's record |
+| cal_reset | cal_reset.unknown_outputs | 0 | 0 | met | Icarus, X on every input during reset |
+| cal_route | cal_flow.route_violations | 0 | 0 | met | stock flow, sky130hd, 11309 cells |
+| cal_setup | cal_flow.setup_slack_ns | at least 0 | 23.33 ns (slow) | met | routed, slow and fast Liberty, 5% derate |
+| cal_hold | cal_flow.hold_slack_ns | at least 0 | 0.231 ns (fast) | met | routed, slow and fast Liberty, 5% derate |
+| sndr_stretch | model.sndr_db | at least 60 dB | 60.96 dB worst (ss_hot) | met, stretch | model |
 | noise_stretch | noise.input_uv | at most 150 uV rms | 210 (tt), 182 (ss_cold), 233 (ss_hot), 190 (ff_cold), 245 (ff_hot) | missed, stretch | .noise estimate, extracted amplifier, five corners |
 | gmr_amp amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -57.0 (tt), -55.4 (ss_cold), -57.7 (ff_hot) | met | extracted amplifier alone, nominal |
 | gmr_amp drc, lvs | | 0 errors, match | 0 errors (KLayout and Magic), match | met | drawn amplifier, 4416 um^2 |
@@ -65,11 +71,16 @@ and all of them meet the rows at nominal devices, with the gain between 3.69 and
 The planted faults are caught. Comparator 2 with its threshold taps swapped
 (`tests/faults/comparator_taps_swapped.patch`) fails function_short, and neutralising devices drawn
 to the output on their own side (`tests/faults/neutralisation_same_side.patch`) fail the
-amplifier's LVS. The noise figure is an estimate from .noise in each phase. Its kT/C part is 92 to
+amplifier's LVS. The dither unit's vcm switches on phi2 instead of phi1
+(`tests/faults/dither_on_vcm_in_phi2.patch`) take the alpha1 loop's signal, so neither start
+settles and convergence fails (4259840 samples at tt in a trial run, SNDR 17 dB). The
+alpha2/alpha3 gate one bit too low in the RTL (`tests/faults/cal_gate_one_bit_low.patch`) fails
+cal_bit_true. The noise figure is an estimate from .noise in each phase. Its kT/C part is 92 to
 139 uV and its amplifier part 157 to 201 uV, which includes the input pair's flicker noise down to
 1 kHz. The comparator row ran its 150 searches at about 20 CPU-s each.
 
-The datasheet with ports, timing, the layout and the main curve is `doc/datasheet.md`. The design
+The datasheet with ports, timing, the calibration logic, the results by corner and the curves is
+`doc/datasheet.md`. The design
 notes are in `doc/design_notes.md` and the review of the plan in `doc/design_review.rst`.
 
 ## Getting started
@@ -78,13 +89,14 @@ On a fresh machine with the tools below, two commands do the work:
 
 ```
 make sim      # the stage over its 128-sample ramp at tt, about 12 minutes
-make check    # what CI runs: stimulus rebuild, amplifier layout, pytest, signoff run, pending list
+make check    # what CI runs: stimulus and record rebuild, amplifier layout, pytest, signoff run, pending list
 ```
 
 `bash .ci/run` installs the Python packages of `requirements.txt` first and then runs
-`make check`. Other targets are `make layout` (the amplifier's GDS in build/gds), `make plots`
-(the datasheet's pictures, from the last `signoff run`) and `make crossed` (the 16 crossed
-corners, about 16 minutes with two simulations at a time, written into the design notes).
+`make check`. Other targets are `make layout` (the amplifier's GDS in build/gds), `make flow`
+(the calibration logic through the stock OpenROAD flow, results in build/flow), `make plots` (the
+datasheet's pictures, from the last `signoff run`) and `make crossed` (the 16 crossed corners,
+about 16 minutes with two simulations at a time, written into the design notes).
 
 ## Tools
 
@@ -93,7 +105,9 @@ corners, about 16 minutes with two simulations at a time, written into the desig
 | `signoff` | the project's sign-off command, installed on the machine. `make check` runs `signoff run` on each configuration in `signoff/`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, and SIGNOFF FAIL fails the build |
 | ngspice 45 | every simulation, one thread a run |
 | SKY130A under `PDK_ROOT` | nfet_01v8, pfet_01v8 and their low-threshold versions, res_high_po, cap_mim_m3_1 |
-| Python 3.11 | post scripts and measurements (numpy), tests (pytest), plots (matplotlib) |
+| Python 3.11 | post scripts and measurements (numpy), the model (numba, run without a cache), tests (pytest), plots (matplotlib) |
+| Icarus Verilog 13 | the calibration logic's self-checking bench and reset test |
+| yosys with read_slang, OpenROAD, OpenROAD-flow-scripts under `FLOW_HOME` | the calibration logic through the stock sky130hd flow |
 | KLayout Python module | `layout/gmr_amp.py`, run by the interpreter in `PYTHON_EXE` |
 | Magic, Netgen, KLayout DRC | run by `signoff` for the drawn amplifier's DRC, LVS and extraction |
 
@@ -103,7 +117,11 @@ corners, about 16 minutes with two simulations at a time, written into the desig
 |---|---|
 | cells | one subcircuit a block: cdac, comparator, ladder, gmr_amp, bias_mirror |
 | stage | the stage top that wires the cells, included by the benches |
-| benches | ngspice decks, their post scripts, the comparator search, the crossed-corner runner, `measure/` (the measurements) and the generated dither stimulus |
+| benches | ngspice decks, their post scripts, the comparator search, the model bench and its block runs, model_match, the crossed-corner runner, `measure/` (the measurements) and the generated dither stimulus |
+| model | the bit-true model: word widths (`formats.py`), stage and back end, calibration, record writer |
+| rtl | the calibration logic, `nempipe_cal.sv` |
+| tb | its Icarus benches and their command scripts |
+| flow | the OpenROAD flow configuration, constraints and slack script |
 | layout | the amplifier core as a klayout.db script |
 | signoff | the two configurations (the stage, kind models, and the drawn amplifier, kind analog), the locked limits and the pending list |
 | tests | pytest tests, test inputs in `cases/`, planted faults in `faults/` |

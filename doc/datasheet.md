@@ -13,7 +13,9 @@ Pipelined ADCs", Electronics Letters, 2025, sections 2 and 3).
 
 The amplifier core is drawn and extracted. Every stage figure here comes from the extracted
 amplifier with the schematics of the other four cells and their estimated wire loads, simulated in
-ngspice by `signoff`. The results table with its rows and limits is in the README.
+ngspice by `signoff`. Model figures come from the bit-true model at each corner's block
+parameters, which the model bench simulates at that corner. All figures below are from one
+`.ci/run` on a clean clone (`make check`, 8 cores); the README holds the rows with their limits.
 
 ## Ports of the stage top
 
@@ -86,6 +88,31 @@ the dither as it enters the residue and the error word D_LMS = corrected residue
 Note that alpha3 settles along a slow direction shared with alpha1, so within the 2^22 samples of
 the convergence run it moves little and alpha1 takes up the mean slope of the amplifier's HD3. At
 the amplifier's own HD3 this costs less than 1 dB of SNDR (design notes, "Calibration schedule").
+
+## Results by corner
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| stage gain (stage_ramp) | 4.081 | 4.171 | 3.780 | 4.218 | 3.843 | extracted amplifier |
+| residue peak (V) | 0.383 | 0.391 | 0.355 | 0.396 | 0.362 | extracted amplifier |
+| input-referred noise (uV rms) | 209.8 | 182.0 | 232.8 | 190.1 | 244.5 | .noise estimate, extracted amplifier |
+| SNDR before calibration (dB) | 53.0 | 46.1 | 42.6 | 43.9 | 45.3 | model |
+| SNDR after calibration (dB) | 62.75 | 62.53 | 60.96 | 62.40 | 62.09 | model, worse start |
+| convergence (samples) | 1310720 | 1245184 | 1310720 | 1048576 | 1245184 | model, worse start |
+| INL at 10 bits (LSB) | 0.41 | 0.46 | 0.56 | 0.53 | 0.36 | model |
+| DNL at 10 bits (LSB) | 0.33 | 0.29 | 0.34 | 0.29 | 0.26 | model |
+
+The model takes a1 to a3 from the amplifier's static sweep, beta, the eight DAC levels and the
+dither from 16 held levels of the stage (`benches/stage_weights.sp`), the seven trips from the
+comparator search with 30 mV added in alternate directions, and the noise from the .noise bench.
+At tt the stage model's residue is within 0.227 mV rms of the transistors over the 128-sample ramp
+(model_match). Both starts converge from 4/3.5 in 458752 samples at every corner; the start from
+4/4.5 is the later one.
+
+Analog power is 221.8 uW at tt (digital 12.0 uW), and the amplifier's HD2 and HD3 are at most
+-64.6 and -53.4 dBc over 20 mismatch samples at each corner. The calibration logic routes with no
+violation in the stock sky130hd flow (11309 cells, 305808 um^2 of core) and meets setup by 23.33 ns
+at the slow corner and hold by 0.231 ns at the fast corner, with a 5% derate.
 
 ## Curves
 
