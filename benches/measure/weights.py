@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .stage import _vector
+
 CODES = 8
 NEWTON_STEPS = 50
 NEWTON_TOLERANCE_V = 1e-12
@@ -14,15 +16,6 @@ class Weights:
     levels_v: tuple                 # DAC level for n = 0 to 7, referred to the input
     dither_v: float                 # dith = 1 adds this to the DAC level, dith = 0 subtracts it
     fit_rms_v: float                # rms misfit of the amplifier input
-
-
-def _vector(name, values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0:
-        raise ValueError(f"{name} must be a non-empty 1-D array")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} holds NaN or infinity")
-    return values
 
 
 def amplifier_input(residue, a1, a2, a3):

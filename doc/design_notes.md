@@ -305,6 +305,11 @@ chosen on the model with ideal stages at gain 3.5 to 4.5, HD2 and HD3 between 0 
   64 LSB12 on the dither-free residue. The ideal stages converged in 0.52M to 1.9M samples, the last
   being G = 3.5 from the far start with HD2 and HD3 both at -44 dBc.
 
+The estimators take D_LMS from the conversion path itself, that is from the bank in use, rather
+than from a second correction with the running estimates, which would need a multiplier for
+alpha1 x D_RES. The bank lags the estimates by at most 64 + 18 samples, against a loop time
+constant of more than 2^16 samples, so the loop behaves as the undelayed one.
+
 Note that alpha3 still moves only along the slow combination, so within a run of 2^22 samples it
 stays close to zero and alpha1 absorbs the mean slope of the stage's HD3. With HD3 at -44 dBc and
 comparator errors of 30 mV, SNDR is then 54 dB and INL 1.7 LSB; at the amplifier's own HD3 (about
