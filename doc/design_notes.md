@@ -353,14 +353,18 @@ known HD3 from both sides; it does not wait for alpha3 to arrive.
 
 ## Calibration logic flow
 
-- The stock flow on rtl/nempipe_cal.sv places about 11,000 cells (2,160 flip-flops, most of them in
-  the two banks). Pin access runs twice, once before global routing and once before detailed
-  routing, at about 13 CPU-min each, and the detailed router needs 7 or 8 iterations (4,700
-  violations after the first). A run takes 70 to 107 CPU-min, so the bench allows 90 minutes and
-  the flow four threads.
-- Placing at 25% instead of 40% did not lower the first iteration's violations (4,689 against
-  4,806), so the die stays at 40%. At 25% the router held 5 violations for two iterations before
-  it cleared them.
+- The stock flow on rtl/nempipe_cal.sv places about 11,300 cells (2,160 flip-flops, most of them in
+  the two banks). With cells abutting in the rows, the router's pin access took about 7 minutes a
+  pass on two threads (13 CPU-min), and it runs before global routing, before detailed routing and
+  again for the antenna repair. One free site on each side of every cell brought a pass to 1.7
+  minutes (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT = 1).
+- Placing at 25% instead of 40% without the padding did not lower the first iteration's violations
+  (4,689 against 4,806), so the die stays at 40%. At 25% the router held 5 violations for two
+  iterations before it cleared them.
+- With the padding the clean-clone run took 62 CPU-min and 23.5 minutes on four threads, with the
+  detailed router at 4,726 violations after its first iteration and none after its sixth (then 186
+  to none in four more after the antenna repair). The bench
+  allows 90 minutes.
 - The stock flow repairs one corner. With CORNERS = slow fast and a hold margin of 0.1 ns, the
-  routed design meets setup by 23 ns and hold by 0.22 ns at the fast corner, with a 5% derate and
-  each corner's own extraction (flow/slack.tcl).
+  routed design meets setup by 23.3 ns at the slow corner and hold by 0.23 ns at the fast corner,
+  with a 5% derate and each corner's own extraction (flow/slack.tcl).
