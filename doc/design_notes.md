@@ -362,9 +362,8 @@ known HD3 from both sides; it does not wait for alpha3 to arrive.
   (4,689 against 4,806), so the die stays at 40%. At 25% the router held 5 violations for two
   iterations before it cleared them.
 - With the padding the clean-clone run took 62 CPU-min and 23.5 minutes on four threads, with the
-  detailed router at 4,726 violations after its first iteration and none after its sixth (then 186
-  to none in four more after the antenna repair). The bench
-  allows 90 minutes.
+  detailed router at 4,726 violations after its first iteration and none after its sixth, and a
+  second pass went from 186 to none in four. The bench allows 90 minutes.
 - The stock flow repairs one corner. With CORNERS = slow fast and a hold margin of 0.1 ns, the
   routed design meets setup by 23.3 ns at the slow corner and hold by 0.23 ns at the fast corner,
   with a 5% derate and each corner's own extraction (flow/slack.tcl).
