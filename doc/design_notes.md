@@ -367,3 +367,17 @@ known HD3 from both sides; it does not wait for alpha3 to arrive.
 - The stock flow repairs one corner. With CORNERS = slow fast and a hold margin of 0.1 ns, the
   routed design meets setup by 23.3 ns at the slow corner and hold by 0.23 ns at the fast corner,
   with a 5% derate and each corner's own extraction (flow/slack.tcl).
+- The flow writes its own copy of the constraints at each step and drops set_timing_derate from
+  synthesis on, so only the repair after the clock tree sees the derate. flow/slack.tcl reads the
+  project's constraints itself, so the reported slack carries the 5% derate.
+- This OpenSTA has no sta::find_corner or worst_slack_corner; worst_slack -corner C -max or -min
+  serves. Scripts run through `make run` lack the flow's helper procedures, so slack.tcl reads the
+  Liberty files itself.
+- signoff reads every `name = number` line a bench prints, so the flow's own output goes to
+  build/flow/flow.log and only the figures are printed.
+- Flow settings passed on the make command line broke the fill-cell step ("PLATFORM variable not
+  set"). They belong in flow/config.mk.
+- Not applied: lowering the global router's capacity on met1 and met2 (0.5 and 0.3, via a
+  FASTROUTE_TCL file) cut the detailed router's main pass from 35.9 to 22.5 CPU-min on a stand-in of
+  the same size, but that run stopped before the slack report, so the change is untested through
+  sign-off.
