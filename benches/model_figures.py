@@ -63,14 +63,23 @@ def bank_sndr(bank, test, tone):
     return spectrum.sndr_db(correct(test.codes, test.dith, bank), tone)
 
 
-def run_start(start, params, cal, test, tone, ramp):
-    """One calibration run: SNDR at every checkpoint, convergence, and the final bank's figures."""
-    run = calibrate(cal.codes, cal.dith, to_alpha(start), snapshot_every=CHECK_EVERY)
+def settled_count(converged):
+    """Samples to convergence, where a start that never settles counts as one checkpoint past the run."""
+    return converged if converged is not None else CAL_SAMPLES + CHECK_EVERY
+
+
+def run_start(start, params, cal, test, tone, ramp, at=CAL_SAMPLES):
+    """One calibration run: SNDR at every checkpoint, convergence, and the figures of the bank in
+    use after `at` samples, a checkpoint (the final bank unless told)."""
     samples = convergence.checkpoints(CAL_SAMPLES, CHECK_EVERY)
+    if at not in samples:
+        raise ValueError(f"{at!r} samples is not a checkpoint of the calibration run")
+    index = samples.index(at)
+    run = calibrate(cal.codes, cal.dith, to_alpha(start), snapshot_every=CHECK_EVERY)
     trace = [bank_sndr(bank, test, tone) for bank in run.banks]
-    final = run.banks[-1]
-    out = correct(test.codes, test.dith, final)
-    ramp_codes = linearity.codes_from_dout(correct(ramp.codes, ramp.dith, final))
+    bank = run.banks[index]
+    out = correct(test.codes, test.dith, bank)
+    ramp_codes = linearity.codes_from_dout(correct(ramp.codes, ramp.dith, bank))
     return {
         "run": run,
         "checkpoints": samples,
@@ -80,7 +89,7 @@ def run_start(start, params, cal, test, tone, ramp):
         "sfdr": spectrum.sfdr_db(out, tone),
         "harmonics": spectrum.harmonics_dbc(out, tone),
         "linearity": linearity.linearity(ramp_codes),
-        "alphas": [from_alpha(int(word)) for word in run.used[-1]],
+        "alphas": [from_alpha(int(word)) for word in run.used[index]],
     }
 
 
@@ -102,8 +111,7 @@ def run_model(params, keep=False):
 
     figures = {
         "sndr_db": sndr,
-        # a start that never settles counts as one checkpoint past the run
-        "converge_samples": converged if converged is not None else CAL_SAMPLES + CHECK_EVERY,
+        "converge_samples": settled_count(converged),
         "inl_lsb": starts[worse_inl]["linearity"].inl_lsb,
         "dnl_lsb": max(result["linearity"].dnl_lsb for result in starts.values()),
         "missing_codes": max(result["linearity"].missing_codes for result in starts.values()),
@@ -116,8 +124,7 @@ def run_model(params, keep=False):
         figures[f"sndr_{label}_db"] = result["sndr"]
         figures[f"sfdr_{label}_db"] = result["sfdr"]
         figures[f"hd2_{label}_dbc"], figures[f"hd3_{label}_dbc"] = result["harmonics"]
-        figures[f"converge_{label}_samples"] = (result["converged"] if result["converged"] is not None
-                                                else CAL_SAMPLES + CHECK_EVERY)
+        figures[f"converge_{label}_samples"] = settled_count(result["converged"])
         for index, value in enumerate(result["alphas"], 1):
             figures[f"alpha{index}_{label}"] = value
     notes = [f"worse start for SNDR: {worse_sndr}", f"worse start for convergence: {worse_start}"]
