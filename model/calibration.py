@@ -1,12 +1,12 @@
 import numba
 import numpy as np
 
-from .formats import (ALPHA1_BITS, ALPHA23_BITS, AVERAGE1_DROP, AVERAGE1_FRAC, AVERAGE23_DROP,
-                      AVERAGE23_FRAC, AVERAGE_SHIFT, DITHER_LSB, FAST_SAMPLES, GATE_LSB,
+from .formats import (ALPHA1_BITS, ALPHA1_SHIFTS, ALPHA2_SHIFTS, ALPHA3_GATE_LSB, ALPHA3_SHIFTS,
+                      ALPHA23_BITS, AVERAGE1_DROP, AVERAGE1_FRAC, AVERAGE23_DROP, AVERAGE23_FRAC,
+                      AVERAGE_SHIFT, DITHER_LSB, FEED_SHIFT, GATE_LSB, GEAR_BLOCK_SHIFT, GEAR_BLOCKS,
                       LAST_STEP, LUT2_ENTRIES, LUT2_LOAD_STEP, LUT3_ENTRIES, LUT3_LOAD_STEP,
                       MAGNITUDE_MAX, OUT_BITS, OUT_FRAC, PRECOMPUTE_PERIOD, RESIDUE_FRAC,
-                      STEP_FAST_SHIFT, STEP_SLOW_SHIFT, STORED_WEIGHTS, SUB_RANGE_LSB,
-                      WEIGHT_FRAC, WEIGHT_LOAD_STEP, WINDOW)
+                      STORED_WEIGHTS, SUB_RANGE_LSB, WEIGHT_FRAC, WEIGHT_LOAD_STEP, WINDOW)
 
 ALPHA1_MAX = (1 << (ALPHA1_BITS - 1)) - 1
 ALPHA1_MIN = -(1 << (ALPHA1_BITS - 1))
@@ -16,6 +16,17 @@ OUT_MAX = (1 << (OUT_BITS - 1)) - 1
 OUT_MIN = -(1 << (OUT_BITS - 1))
 DITHER_Q = DITHER_LSB << RESIDUE_FRAC
 GATE_Q = GATE_LSB << RESIDUE_FRAC
+ALPHA3_GATE_Q = ALPHA3_GATE_LSB << RESIDUE_FRAC
+IDLE = -128                     # gear table entry of a coefficient that does not update yet
+
+
+def _gear_table(shifts):
+    """A coefficient's shift for each gear block, the last entry repeated to the last block."""
+    table = [IDLE if shift is None else shift for shift in shifts]
+    return np.array(table + table[-1:] * (GEAR_BLOCKS + 1 - len(table)), dtype=np.int64)
+
+
+GEARS = np.stack([_gear_table(ALPHA1_SHIFTS), _gear_table(ALPHA2_SHIFTS), _gear_table(ALPHA3_SHIFTS)])
 OUT_SHIFT = RESIDUE_FRAC - OUT_FRAC
 OUT_ROUND = 1 << (OUT_SHIFT - 1)
 SUM_SHIFT = WEIGHT_FRAC - RESIDUE_FRAC
@@ -145,7 +156,39 @@ def _saturate(value, low, high):
 
 
 @numba.njit
-def _run(codes, dith, alpha1_start, out, ready, coefficients, trace, snapshot_every, snapshots,
+def _step(error, shift):
+    return error << shift if shift >= 0 else error >> -shift
+
+
+@numba.njit
+def _update(estimate, error, dith, gears, block):
+    """One sample's update of the three estimates in place.
+
+    The dither enters the residue with a minus sign, so dith = 1 moves an estimate up. alpha2 moves
+    by the step's magnitude (equation 5). alpha3's step is also taken off alpha1, shifted down.
+    """
+    magnitude = -error if error < 0 else error
+    direction = 1 if dith else -1
+
+    shift = gears[0, block]
+    move1 = direction * _step(error, shift)
+
+    shift = gears[1, block]
+    if shift != IDLE and magnitude > GATE_Q:
+        estimate[1] = _saturate(estimate[1] + direction * _step(magnitude, shift),
+                                ALPHA23_MIN, ALPHA23_MAX)
+
+    shift = gears[2, block]
+    if shift != IDLE and magnitude > ALPHA3_GATE_Q:
+        move3 = direction * _step(error, shift)
+        estimate[2] = _saturate(estimate[2] + move3, ALPHA23_MIN, ALPHA23_MAX)
+        move1 -= move3 >> FEED_SHIFT
+
+    estimate[0] = _saturate(estimate[0] + move1, ALPHA1_MIN, ALPHA1_MAX)
+
+
+@numba.njit
+def _run(codes, dith, alpha1_start, gears, out, ready, coefficients, trace, snapshot_every, snapshots,
          snapshot_alphas):
     estimate = np.zeros(3, dtype=np.int64)
     estimate[0] = _saturate(alpha1_start, ALPHA1_MIN, ALPHA1_MAX)
@@ -156,7 +199,7 @@ def _run(codes, dith, alpha1_start, out, ready, coefficients, trace, snapshot_ev
     lut2 = np.zeros(LUT2_ENTRIES, dtype=np.int64)
     lut3 = np.zeros(LUT3_ENTRIES, dtype=np.int64)
     filled = 0
-    samples = 0
+    updates = 0
     window = 0
     acc = 0
     acc_step = 0
@@ -213,29 +256,10 @@ def _run(codes, dith, alpha1_start, out, ready, coefficients, trace, snapshot_ev
             coefficients[t, :] = average << drop
 
         # sign LMS on the dither, the error keeping its value (the letter's equations 3 and 5),
-        # from the first complete bank on. alpha2 and alpha3 wait for the slow gear: while
-        # alpha1 converges from a gain error of up to 16%, its large error would push alpha3
-        # along the weak alpha1-alpha3 direction, from where it takes longer than the whole run
-        # to come back.
-        slow = samples == FAST_SAMPLES
-        shift = STEP_SLOW_SHIFT if slow else STEP_FAST_SHIFT
-        step_size = error << shift
+        # from the first complete bank on
         if ready[t]:
-            # the dither enters the residue with a minus sign, so dith = 1 has D_d = -1
-            if dith[t]:
-                estimate[0] = _saturate(estimate[0] + step_size, ALPHA1_MIN, ALPHA1_MAX)
-            else:
-                estimate[0] = _saturate(estimate[0] - step_size, ALPHA1_MIN, ALPHA1_MAX)
-            if slow and (error > GATE_Q or error < -GATE_Q):
-                magnitude_step = (-error if error < 0 else error) << shift
-                if dith[t]:
-                    estimate[1] = _saturate(estimate[1] + magnitude_step, ALPHA23_MIN, ALPHA23_MAX)
-                    estimate[2] = _saturate(estimate[2] + step_size, ALPHA23_MIN, ALPHA23_MAX)
-                else:
-                    estimate[1] = _saturate(estimate[1] - magnitude_step, ALPHA23_MIN, ALPHA23_MAX)
-                    estimate[2] = _saturate(estimate[2] - step_size, ALPHA23_MIN, ALPHA23_MAX)
-        if not slow:
-            samples += 1
+            _update(estimate, error, dith[t], gears, min(updates >> GEAR_BLOCK_SHIFT, GEAR_BLOCKS))
+            updates += 1
 
         if snapshot_every > 0 and (t + 1) % snapshot_every == 0:
             snapshots[taken, :STORED_WEIGHTS] = weights
@@ -289,7 +313,7 @@ def calibrate(codes, dith, alpha1_start, snapshot_every=0, trace=False):
     taken = count // snapshot_every if snapshot_every > 0 else 0
     snapshots = np.empty((taken, STORED_WEIGHTS + LUT2_ENTRIES + LUT3_ENTRIES), dtype=np.int64)
     snapshot_alphas = np.empty((taken, 6), dtype=np.int64)
-    _run(codes, dith, int(alpha1_start), out, ready, coefficients, trace, snapshot_every,
+    _run(codes, dith, int(alpha1_start), GEARS, out, ready, coefficients, trace, snapshot_every,
          snapshots, snapshot_alphas)
     return Run(out, ready, coefficients if trace else None, snapshots, snapshot_alphas,
                snapshot_every)

@@ -45,12 +45,25 @@ LUT3_INDEX_BITS = 4
 OUT_FRAC = 2
 OUT_BITS = 14
 
-# ESTIMATION: alpha1 alone at mu = 2^-23 for the first 2^19 samples, then all three at 2^-26
-GATE_LSB = 64                           # alpha2 and alpha3 update above this dither-free residue
-STEP_FAST_SHIFT = 3                     # D_LMS (Q.6) << 3 in Q.32 units is 2^-23 x D_LMS
-STEP_SLOW_SHIFT = 0
-FAST_SAMPLES = 1 << 19
-LAST_GEAR_START = FAST_SAMPLES          # first record sample whose update takes the slow step
+# ESTIMATION
+# alpha1 takes every sample, alpha2 the samples above GATE_LSB and alpha3 those above ALPHA3_GATE_LSB,
+# where the residue's density ends and alpha3's drive is furthest from parallel to alpha1's. Each
+# alpha3 step is also taken off alpha1, shifted by FEED_SHIFT, so that alpha1 follows the change of
+# mean slope that alpha3 makes instead of relearning it.
+GATE_LSB = 64                           # dither-free residue, 1/16 of the residue word's full scale
+ALPHA3_GATE_LSB = 224
+FEED_SHIFT = 2                          # 3 alpha1 E[y^2] / 512^2 is near 1/4 for a busy residue
+
+# GEARS: step shifts by gear block, a block being 2^17 updates; the last entry holds from then on.
+# A shift s is D_LMS (Q.6) << s in Q.32 units, 2^(s - 26) x D_LMS; a negative one drops bits.
+GEAR_BLOCK_SHIFT = 17
+ALPHA1_SHIFTS = (5, 3, 3, 3, 2, 2, 2, 2, 1, 1, 1, 1, 0, 0, -1, -1, -2)
+ALPHA2_SHIFTS = (4, 4, 2, 2, 2, 2, 1, 1, 1, 1, 1, 1, 0)
+ALPHA3_SHIFTS = (None, None, 5, 5, 5, 5, 3, 3, 3, 3, 1, 1, 0)
+GEAR_BLOCKS = max(len(ALPHA1_SHIFTS), len(ALPHA2_SHIFTS), len(ALPHA3_SHIFTS)) - 1
+LAST_GEAR_UPDATES = GEAR_BLOCKS << GEAR_BLOCK_SHIFT    # updates before the last gear, 2^21
+STEP_MAX_SHIFT = max(shift for shift in ALPHA1_SHIFTS + ALPHA2_SHIFTS + ALPHA3_SHIFTS
+                     if shift is not None)
 
 # AVERAGING AND BANK
 AVERAGE_SHIFT = 6                       # N = 64 samples a window
@@ -72,9 +85,23 @@ if PRECOMPUTE_STEPS * PRECOMPUTE_PERIOD > WINDOW - 2:
     raise ValueError("the precompute does not finish within the averaging window")
 
 
+# The estimators update from the first filled bank on, one update a sample, and the gears count
+# updates, so the last gear starts this many samples after reset.
+LAST_GEAR_START = PRECOMPUTE_STEPS * PRECOMPUTE_PERIOD + LAST_GEAR_UPDATES
+
+
 def last_gear_start():
-    """Index of the first record sample in the last gear."""
+    """Index of the first record sample in the last gear of every coefficient."""
     return LAST_GEAR_START
+
+
+def gear_shifts(updates):
+    """Step shifts of alpha1, alpha2 and alpha3 after a number of updates; None where one waits."""
+    if updates < 0:
+        raise ValueError("a count of updates is never negative")
+    block = min(updates >> GEAR_BLOCK_SHIFT, GEAR_BLOCKS)
+    return tuple(shifts[min(block, len(shifts) - 1)]
+                 for shifts in (ALPHA1_SHIFTS, ALPHA2_SHIFTS, ALPHA3_SHIFTS))
 
 
 def to_alpha(value):

@@ -5,11 +5,12 @@ import numpy as np
 
 from .calibration import calibrate
 from .dither import dither_bits
-from .formats import FAST_SAMPLES, last_gear_start, to_alpha
+from .formats import last_gear_start, to_alpha
 from .stage import DAC_STEP_V, DITHER_V, SUB_RANGE_V, StageParameters, convert
 
 # A stage at the high end of the gain spread with the comp_error limit on its trips, started from
-# alpha1 = 4/3.5, so that the LUT index saturates at 511 and both gears and many precomputes pass.
+# alpha1 = 4/3.5, so that the LUT index saturates at 511 and every change of gear and many
+# precomputes pass.
 GAIN = 4.45
 BETA = 0.86
 HD2_RATIO = 0.04                 # a2/a1, 1/V
@@ -17,7 +18,7 @@ HD3_RATIO = 2.0                  # a3/a1, 1/V^2
 TRIP_ERROR_V = 0.030
 NOISE_V = 190e-6
 START = 4 / 3.5
-SAMPLES = FAST_SAMPLES + 8192
+SAMPLES = last_gear_start() + 8192
 TONE_HZ = 0.9871e6
 AMPLITUDE_V = 0.6 * 10 ** (-0.5 / 20)
 SEED = 11

@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 
 from model import calibration
-from model.calibration import GATE_Q, _correct, calibrate, correct, lms_errors, precompute
+from model.calibration import (ALPHA3_GATE_Q, GATE_Q, IDLE, _correct, _update, calibrate, correct,
+                               precompute)
 from model.dither import dither_bits
-from model.formats import (DITHER_LSB, FAST_SAMPLES, LSB12_V, MAGNITUDE_MAX, OUT_BITS, OUT_FRAC,
-                           RESIDUE_FRAC, from_alpha, last_gear_start, to_alpha)
+from model.formats import (DITHER_LSB, LSB12_V, MAGNITUDE_MAX, OUT_BITS, OUT_FRAC, PRECOMPUTE_STEPS,
+                           RESIDUE_FRAC, from_alpha, gear_shifts, last_gear_start, to_alpha)
 from model.record import AMPLITUDE_V, SEED, START, TONE_HZ, record_stage
 from model.stage import convert, ideal_parameters
 
@@ -103,9 +104,8 @@ def test_precompute_rejects_coefficients_out_of_range():
 # ESTIMATOR LIMITS AND GEARS
 
 def test_estimators_saturate_at_their_limits(interpreted, monkeypatch):
-    # a large slow step from the first sample drives every estimate into its limit
-    monkeypatch.setattr(calibration, "FAST_SAMPLES", 0)
-    monkeypatch.setattr(calibration, "STEP_SLOW_SHIFT", 14)
+    # a large step from the first update drives every estimate into its limit
+    monkeypatch.setattr(calibration, "GEARS", np.full((3, 17), 14, dtype=np.int64))
     count = 256
     codes = codes_of([(7, 7, 7, 7, 15)] * count)
     run = calibrate(codes, np.ones(count, dtype=np.int64), to_alpha(1.0), snapshot_every=count)
@@ -114,17 +114,72 @@ def test_estimators_saturate_at_their_limits(interpreted, monkeypatch):
     assert list(run.estimates[-1]) == [-2 ** 33, -2 ** 30, -2 ** 30]
 
 
-def test_last_gear_starts_at_its_sample(interpreted, monkeypatch):
-    # samples are counted from reset, so the first slow update is at sample FAST_SAMPLES
-    fast = 40
-    monkeypatch.setattr(calibration, "FAST_SAMPLES", fast)
-    codes, dith = tone_codes(64, record_stage())
-    run = calibrate(codes, dith, to_alpha(START), snapshot_every=1)
-    errors = np.abs(lms_errors(codes[fast:], dith[fast:], run.banks[fast - 1]))
-    first = fast + int(np.argmax(errors > GATE_Q))
-    assert not run.estimates[:first, 1:].any()
-    assert run.estimates[first, 1:].all()
-    assert last_gear_start() == FAST_SAMPLES
+def updated(error, dith, shifts, start=(0, 0, 0)):
+    estimate = np.array(start, dtype=np.int64)
+    gears = np.array([[IDLE if shift is None else shift] for shift in shifts], dtype=np.int64)
+    _update.py_func(estimate, error, dith, gears, 0)
+    return list(estimate)
+
+
+@pytest.mark.parametrize("error, dith, shifts, moved", [
+    # alpha1 alone below the alpha2 gate, up for dith = 1, shifted up or down
+    (100, 1, (5, 4, 5), [3200, 0, 0]),
+    (100, 0, (5, 4, 5), [-3200, 0, 0]),
+    (-101, 1, (-2, 4, 5), [-26, 0, 0]),          # floor of -101 / 4
+    (-101, 0, (-2, 4, 5), [26, 0, 0]),
+    # alpha2 above its gate by the magnitude, alpha3 not yet
+    (5000, 1, (0, 2, 5), [5000, 20000, 0]),
+    (-5000, 1, (0, 2, 5), [-5000, 20000, 0]),
+    (-5000, 0, (0, 2, 5), [5000, -20000, 0]),
+    (GATE_Q, 1, (0, 2, 5), [GATE_Q, 0, 0]),     # the gate is strict
+    # alpha3 above its own gate, and a quarter of its step taken off alpha1
+    (20000, 1, (1, 0, 3), [40000 - 40000, 20000, 160000]),
+    (20000, 0, (1, 0, 3), [-40000 + 40000, -20000, -160000]),
+    (-20000, 1, (2, 0, 1), [-80000 + 10000, 20000, -40000]),
+    (ALPHA3_GATE_Q, 1, (0, 0, 3), [ALPHA3_GATE_Q, ALPHA3_GATE_Q, 0]),
+    # a coefficient that waits does not move, and feeds nothing to alpha1
+    (20000, 1, (1, None, None), [40000, 0, 0]),
+])
+def test_update_known_answers(error, dith, shifts, moved):
+    assert updated(error, dith, shifts) == moved
+
+
+def test_update_feeds_the_floor_of_a_negative_step():
+    # -16387 / 2 floors to -8194 and -8194 / 4 to -2049, so alpha1 moves by -16387 + 2049
+    error = -(ALPHA3_GATE_Q + 3)
+    assert error == -16387
+    assert updated(error, 1, (0, None, -1)) == [-14338, 0, -8194]
+
+
+def test_gear_tables():
+    block = 1 << 17
+    assert gear_shifts(0) == (5, 4, None)
+    assert gear_shifts(block - 1) == (5, 4, None)
+    assert gear_shifts(block) == (3, 4, None)
+    assert gear_shifts(2 * block) == (3, 2, 5)
+    assert gear_shifts(12 * block) == (0, 0, 0)
+    assert gear_shifts(16 * block - 1) == (-1, 0, 0)
+    assert gear_shifts(16 * block) == (-2, 0, 0)
+    assert gear_shifts(1 << 40) == (-2, 0, 0)
+    with pytest.raises(ValueError):
+        gear_shifts(-1)
+    assert last_gear_start() == PRECOMPUTE_STEPS + (1 << 21)
+
+
+def test_gears_count_updates_from_the_first_bank(interpreted, monkeypatch):
+    # blocks of 8 updates: alpha3 waits two blocks, so its first move is 16 updates after the
+    # first complete bank
+    monkeypatch.setattr(calibration, "GEAR_BLOCK_SHIFT", 3)
+    count = PRECOMPUTE_STEPS + 24
+    codes = codes_of([(7, 7, 7, 7, 15)] * count)
+    run = calibrate(codes, np.ones(count, dtype=np.int64), to_alpha(1.0), snapshot_every=1)
+    first = PRECOMPUTE_STEPS + 16
+    assert (run.estimates[:PRECOMPUTE_STEPS, 0] == to_alpha(1.0)).all()
+    assert not run.estimates[:first, 2].any()
+    assert run.estimates[first:, 2].all()
+    # alpha1's step falls from 2^5 to 2^3 after the first block
+    steps = np.diff(run.estimates[PRECOMPUTE_STEPS - 1:PRECOMPUTE_STEPS + 10, 0])
+    assert steps[7] == 4 * steps[8]
 
 
 # LUT INDEX
