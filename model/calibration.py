@@ -129,6 +129,27 @@ def _error_record(codes, dith, weights, lut2, lut3, error):
                                dith[t], weights, lut2, lut3)
 
 
+@numba.njit
+def _mean_updates(codes, dith, weights, lut2, lut3, gears, block):
+    total = np.zeros(3)
+    move = np.zeros(3, dtype=np.int64)
+    for t in range(dith.size):
+        _, error = _correct(codes[t, 0], codes[t, 1], codes[t, 2], codes[t, 3], codes[t, 4],
+                            dith[t], weights, lut2, lut3)
+        move[:] = 0
+        _update(move, error, dith[t], gears, block)
+        total += move
+    return total / dith.size
+
+
+def mean_updates(codes, dith, bank, updates=0):
+    """Mean move of each estimate per sample with a fixed bank, in Q.32, at the gears in force
+    after a number of updates. alpha1's includes its share of alpha3's steps."""
+    codes, dith = _checked(codes, dith)
+    block = min(updates >> GEAR_BLOCK_SHIFT, GEAR_BLOCKS)
+    return _mean_updates(codes, dith, bank.weights, bank.lut2, bank.lut3, GEARS, block)
+
+
 def lms_errors(codes, dith, bank):
     """D_LMS of every sample with a fixed bank, in Q.6."""
     codes, dith = _checked(codes, dith)

@@ -145,10 +145,10 @@ def test_update_known_answers(error, dith, shifts, moved):
 
 
 def test_update_feeds_the_floor_of_a_negative_step():
-    # -16387 / 2 floors to -8194 and -8194 / 4 to -2049, so alpha1 moves by -16387 + 2049
+    # -14339 / 2 floors to -7170 and -7170 / 4 to -1793, so alpha1 moves by -14339 + 1793
     error = -(ALPHA3_GATE_Q + 3)
-    assert error == -16387
-    assert updated(error, 1, (0, None, -1)) == [-14338, 0, -8194]
+    assert error == -14339
+    assert updated(error, 1, (0, None, -1)) == [-12546, 0, -7170]
 
 
 def test_gear_tables():

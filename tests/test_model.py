@@ -4,11 +4,14 @@ import numpy as np
 import pytest
 
 from measure import lfsr
-from model.calibration import (GATE_Q, calibrate, correct, lms_errors, lut2_value, lut3_value,
-                               precompute)
+from measure.limits import best_alphas
+from model.calibration import calibrate, correct, lut2_value, lut3_value, mean_updates, precompute
 from model.dither import dither_bits
-from model.formats import FAST_SAMPLES, LSB12_V, RESIDUE_FRAC, from_alpha, to_alpha
+from model.formats import (FEED_SHIFT, LSB12_V, RESIDUE_FRAC, from_alpha, gear_shifts,
+                           last_gear_start, to_alpha)
 from model.stage import StageParameters, convert, ideal_parameters, residue_volts
+import model_figures
+import model_limits
 
 TONE_HZ = 0.9871e6
 AMPLITUDE_V = 0.6 * 10 ** (-0.5 / 20)
@@ -95,64 +98,135 @@ def test_lut_error_on_a_known_cubic():
     assert error[511] == pytest.approx(expected)
 
 
-# R5: ESTIMATES WITH AND WITHOUT HD
-def run_estimates(params, samples, start):
+# R5, R20, R30 AND R31: ESTIMATES WITH AND WITHOUT HD
+def run_estimates(params, samples, start, seed=5):
+    return calibrated(params, samples, start, seed)[0]
+
+
+def calibrated(params, samples, start, seed=5):
+    """Coefficients in use after a calibration on the -0.5 dBFS sine, and that bank."""
     dith = dither_bits(samples)
-    codes, _ = convert(sine(samples), dith, params, seed=5)
+    codes, _ = convert(sine(samples), dith, params, seed=seed)
     run = calibrate(codes, dith, to_alpha(start), snapshot_every=samples)
-    return [from_alpha(int(word)) for word in run.estimates[-1]]
+    return [from_alpha(int(word)) for word in run.used[-1]], run.banks[-1]
 
 
 def test_alpha2_and_alpha3_stay_near_zero_without_hd():
-    params = ideal_parameters(gain=4.0, noise_v=190e-6)
-    alpha1, alpha2, alpha3 = run_estimates(params, FAST_SAMPLES + (1 << 19), 1.0)
-    assert alpha1 == pytest.approx(1.0, abs=0.005)
-    assert abs(alpha2) < 0.003
-    assert abs(alpha3) < 0.01
+    params = ideal_parameters(gain=4.0, noise_v=200e-6)
+    alpha1, alpha2, alpha3 = run_estimates(params, last_gear_start(), 1.0)
+    assert alpha1 == pytest.approx(1.0, abs=0.002)
+    assert abs(alpha2) < 0.002
+    assert abs(alpha3) < 0.006
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_alpha2_converges_to_a_known_hd2(sign):
-    params = ideal_parameters(gain=4.0, hd2_ratio=sign * 0.168, noise_v=190e-6)
+    params = ideal_parameters(gain=4.0, hd2_ratio=sign * 0.168, noise_v=200e-6)
     needed = needed_alpha2(params)
     assert abs(needed) == pytest.approx(0.0217, abs=1e-4)
-    _, alpha2, _ = run_estimates(params, 1 << 22, 1.0)
-    assert alpha2 == pytest.approx(needed, rel=0.25)
+    _, alpha2, _ = run_estimates(params, last_gear_start(), 1.0)
+    assert alpha2 == pytest.approx(needed, rel=0.15)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_alpha3_update_points_to_a_known_hd3(sign):
-    """alpha3 moves too slowly to converge in a short test (its mode is about 40 times slower
-    than alpha1's), so its mean update is checked instead: with alpha1 balanced, the gated
-    updates push alpha3 towards the known value from zero and from twice that value."""
-    params = ideal_parameters(gain=4.0, hd3_ratio=sign * 4.49)
-    needed = needed_alpha3(params)
-    samples = 1 << 18
-    dith = dither_bits(samples)
-    codes, _ = convert(sine(samples), dith, params)
-    signs = np.where(dith == 1, 1, -1)
+def test_alpha3_arrives_within_the_sndr_tolerance(sign):
+    """alpha3 starts at zero and, after 2^21 updates, lies within 25% of the SNDR-best alpha3
+    found by a scan, with the estimated bank's SNDR within 1 dB of the best coefficients'.
 
-    def mean_updates(alpha1, alpha3):
-        errors = lms_errors(codes, dith, precompute(to_alpha(alpha1), 0, to_alpha(alpha3)))
-        gated = np.abs(errors) > GATE_Q
-        return np.mean(signs * errors), np.mean((signs * errors)[gated])
+    The comparators here are ideal, so the residue ends at 256 LSB12, on a LUT3 bin edge, and the
+    loop settles up to 20% from the scan's alpha3 for a compressive cube."""
+    params = ideal_parameters(gain=4.0, hd3_ratio=sign * 4.49, noise_v=200e-6)
+    vin, tone = model_figures.test_input()
+    test = model_figures.Record(vin, model_figures.TEST_SEEDS, params)
 
-    for alpha3 in (0.0, 2 * needed):
-        # balance alpha1 by bisection on its own mean update
-        low, high = 0.9, 1.1
-        for _ in range(30):
-            middle = 0.5 * (low + high)
-            if mean_updates(middle, alpha3)[0] > 0:
-                low = middle
-            else:
-                high = middle
-        towards = np.sign(needed - alpha3)
-        assert np.sign(mean_updates(0.5 * (low + high), alpha3)[1]) == towards
+    def sndr(alpha1, alpha2, alpha3):
+        bank = precompute(to_alpha(alpha1), to_alpha(alpha2), to_alpha(alpha3))
+        return model_figures.bank_sndr(bank, test, tone)
+
+    best = best_alphas(sndr, *model_limits.needed_alphas(params))
+    assert np.sign(best.alpha3) == -sign and 0.05 < abs(best.alpha3) < 0.1
+
+    (_, _, alpha3), bank = calibrated(params, last_gear_start(), 1.0)
+    assert alpha3 == pytest.approx(best.alpha3, rel=0.25)
+    assert model_figures.bank_sndr(bank, test, tone) > best.sndr_db - 1.0
+    # held at zero, the same stage loses far more than the band
+    assert sndr(best.alpha1, best.alpha2, 0.0) < best.sndr_db - 5.0
+
+
+# DRIVE MATRIX AT THE LIMITS
+DRIVE_STAGES = ["g3p5_hd2pos_hd3comp_alt30", "g4p5_hd2neg_hd3exp_alt30"]
+DRIVE_STEPS = (0.004, 0.004, 0.008)
+
+
+def drive_matrix(params, updates, samples=1 << 20):
+    """d(mean update of loop i)/d(alpha_j) about the coefficients that cancel the stage's
+    cubic, per sample and per unit of alpha, in LSB12 of D_LMS at the gears in force."""
+    record = model_figures.Record(model_figures.calibration_input()[:samples],
+                                  model_figures.CAL_SEEDS, params)
+    centre = list(model_limits.needed_alphas(params))
+    matrix = np.zeros((3, 3))
+    for j, step in enumerate(DRIVE_STEPS):
+        moves = []
+        for offset in (step, -step):
+            alphas = list(centre)
+            alphas[j] += offset
+            bank = precompute(*(to_alpha(alpha) for alpha in alphas))
+            moves.append(mean_updates(record.codes, record.dith, bank, updates))
+        matrix[:, j] = (moves[0] - moves[1]) / (2 * step) / 2 ** 6
+    return matrix
+
+
+def decoupling(matrix):
+    """1 - (cross drives)/(own drives) of alpha1 and alpha3, the determinant over the diagonal:
+    0 for parallel rows and 1 for a diagonal pair."""
+    pair = matrix[np.ix_([0, 2], [0, 2])]
+    return np.linalg.det(pair) / (pair[0, 0] * pair[1, 1])
+
+
+@pytest.mark.parametrize("stage", DRIVE_STAGES)
+def test_drive_matrix_rows_are_far_from_parallel(stage):
+    params = model_limits.limit_stages()[stage]
+    for block in (4, 10, 16):
+        matrix = drive_matrix(params, block << 17)
+        print(f"\n{stage}, gear block {block}, rows alpha1 (with its share of alpha3's steps), "
+              f"alpha2, alpha3:\n{np.array2string(matrix, precision=2)}")
+
+        # alpha1's own samples without the share of alpha3's steps, at the same step as alpha3
+        shifts = gear_shifts(block << 17)
+        own = matrix.copy()
+        own[0] = (matrix[0] + matrix[2] / 2 ** FEED_SHIFT) * 2.0 ** (shifts[2] - shifts[0])
+        print(f"alpha1 on its own samples, at alpha3's step: {np.array2string(own[0], precision=2)}")
+
+        # each loop on its own samples pulls its coefficient back
+        assert np.all(np.diag(own) < 0)
+
+        # their rows are far from parallel; the sets of the first design, every sample for
+        # alpha1 and above 64 LSB12 for alpha3, read -0.1 to 0.03
+        assert decoupling(own) > 0.3
+
+        # with alpha3's share, the alpha1 and alpha3 pair settles at these steps
+        pair = matrix[np.ix_([0, 2], [0, 2])]
+        assert np.all(np.linalg.eigvals(pair).real < 0)
+
+
+def test_mean_updates_of_an_ideal_bank_are_small():
+    params = ideal_parameters(gain=4.0, noise_v=200e-6)
+    record = model_figures.Record(model_figures.calibration_input()[:1 << 18],
+                                  model_figures.CAL_SEEDS, params)
+    ideal = precompute(to_alpha(1.0), 0, 0)
+    low = precompute(to_alpha(0.98), 0, 0)
+    still = mean_updates(record.codes, record.dith, ideal)
+    pulled = mean_updates(record.codes, record.dith, low)
+    # 2% low in alpha1 leaves the dither 2% uncorrected: about 0.02 x 64 LSB12 x 2^5 a sample
+    assert pulled[0] / 2 ** 6 == pytest.approx(0.02 * 64 * 32, rel=0.2)
+    assert abs(still[0]) < 0.1 * abs(pulled[0])
+    with pytest.raises(ValueError):
+        mean_updates(record.codes[:10], record.dith, ideal)
 
 
 def test_sndr_rises_from_both_starts_with_an_ideal_stage():
     params = ideal_parameters(gain=3.8, noise_v=190e-6)
-    samples = FAST_SAMPLES
+    samples = 1 << 19
     dith = dither_bits(samples)
     codes, _ = convert(sine(samples), dith, params, seed=3)
     for start in (4 / 3.5, 4 / 4.5):
