@@ -21,8 +21,14 @@ from measure import linearity, spectrum, spicedata, stage  # noqa: E402
 from model.calibration import correct  # noqa: E402
 from model.formats import from_alpha  # noqa: E402
 from model.stage import StageParameters  # noqa: E402
-from model_figures import (CHECK_EVERY, STARTS, Record, ramp_input, RAMP_SEEDS,  # noqa: E402
-                           run_model)
+from measure.limits import best_alphas  # noqa: E402
+from model.calibration import precompute  # noqa: E402
+from model.formats import to_alpha  # noqa: E402
+from model_figures import (CAL_SEEDS, CHECK_EVERY, STARTS, TEST_SEEDS, Record, bank_sndr,  # noqa: E402
+                           calibration_input, ramp_input, RAMP_SEEDS, run_model, run_start, test_input)
+import model_limits  # noqa: E402
+
+LIMIT_STAGE = "g3p5_hd2pos_hd3comp_alt30"      # the lowest SNDR of the model_limits stages
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
@@ -150,6 +156,48 @@ def model_plots(folder, out):
     figure.savefig(out / "inl.png", dpi=90)
 
 
+def limits_plot(out):
+    """alpha1, alpha2 and alpha3 from both starts at one stage at the specification's limits."""
+    params = model_limits.limit_stages()[LIMIT_STAGE]
+    cal = Record(calibration_input(), CAL_SEEDS, params)
+    vin, tone = test_input()
+    test = Record(vin, TEST_SEEDS, params)
+    ramp = Record(ramp_input(), RAMP_SEEDS, params)
+    best = best_alphas(lambda a1, a2, a3: bank_sndr(precompute(to_alpha(a1), to_alpha(a2), to_alpha(a3)),
+                                                    test, tone), *model_limits.needed_alphas(params))
+
+    figure, axes = plt.subplots(4, 1, figsize=(6.4, 7.6), sharex=True)
+    for name, style in zip(STARTS, ("-", "--")):
+        start = run_start(STARTS[name], params, cal, test, tone, ramp)
+        samples = np.asarray(start["checkpoints"])
+        used = np.array([[from_alpha(int(word)) for word in row] for row in start["run"].used])
+        axes[0].plot(samples, used[:, 0] * params.gain / 4, style, color="C0", linewidth=1,
+                     label=f"from {name}")
+        axes[1].plot(samples, used[:, 1], style, color="C1", linewidth=1)
+        axes[2].plot(samples, used[:, 2], style, color="C2", linewidth=1)
+        axes[3].plot(samples, start["sndr_trace"], style, color="C3", linewidth=1,
+                     label=f"from {name}, converged at {start['converged']}")
+    for axis, value, label in ((axes[0], best.alpha1 * params.gain / 4, "alpha1 x G / 4"),
+                               (axes[1], best.alpha2, "alpha2"), (axes[2], best.alpha3, "alpha3")):
+        axis.axhline(value, color="grey", linewidth=0.8, linestyle=":")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylim(0.95, 1.05)
+    axes[0].legend(fontsize=7)
+    axes[3].axhline(57, color="grey", linewidth=0.8)
+    axes[3].axhline(best.sndr_db, color="grey", linewidth=0.8, linestyle=":")
+    axes[3].axvline(1 << 21, color="grey", linewidth=0.8)
+    axes[3].set_ylim(40, 66)
+    axes[3].set_ylabel("SNDR (dB)")
+    axes[3].set_xlabel("samples")
+    axes[3].legend(fontsize=7)
+    axes[3].grid(alpha=0.3)
+    figure.suptitle(f"model at the limits ({LIMIT_STAGE}), averaged coefficients every {CHECK_EVERY} "
+                    "samples;\ndotted: the SNDR-best coefficients from a scan", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "convergence_limits.png", dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a signoff run folder.")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "nempipe" / "spec"))
@@ -158,6 +206,7 @@ def main():
     residue_plot(Path(args.run), Path(args.out) / "residue_transfer.png")
     hd_plot(Path(args.run), Path(args.out) / "amp_hd.png")
     model_plots(Path(args.run), Path(args.out))
+    limits_plot(Path(args.out))
 
 
 if __name__ == "__main__":

@@ -316,6 +316,102 @@ comparator errors of 30 mV, SNDR is then 54 dB and INL 1.7 LSB; at the amplifier
 -55 dBc) the loss is below 1 dB. tests/test_model.py checks that alpha3's mean update points to a
 known HD3 from both sides; it does not wait for alpha3 to arrive.
 
+## Estimators at the limits
+
+The schedule above passed the corners only because the amplifier's HD3 is about 10 dB inside the
+-44 dBc limit. On stages at the limits (HD2 and HD3 of -44 dBc, G = 3.5 or 4.5, 30 mV comparator
+errors, 200 uV of noise) it read 53.4 to 54.7 dB at 2^21 samples, never converged by the R12 rule
+and left INL at 1.3 to 2.0 LSB, with alpha3 between 0 and 0.01 where the SNDR-best value is 0.06
+to 0.09.
+
+### Why the loops were parallel
+
+With the gate on the dither-free residue e, the mean update of a loop over a set of samples is
+the mean slope error over that set plus a term at each boundary of the set, because the dither
+moves samples across it. On a flat density the boundary terms cancel the inside of the set, so a
+set's drive on alpha1 comes only from where the density ends (the sub-range edges, near 256 LSB12,
+and the test sine's turning points). For the cube the drive of the set above T on a flat density
+of half-width L weighs (L^3 + 2 T^3)/L^3 against alpha1's, so every set that reaches the edges
+gives alpha1 and alpha3 nearly the same row: 1.03 at T = 64. The sets of the first design read
+-0.1 to 0.03 for 1 - (cross drives)/(own drives) at the limit stages, where 0 is parallel. At
+T = 224 the weight is 1.67, and the loops read 0.48 to 0.64 in the model test.
+
+### What is built
+
+- alpha1 takes every sample, alpha2 the samples above 64 LSB12, alpha3 those above 224 LSB12.
+- Each alpha3 step is also taken off alpha1 at a quarter (3 alpha1 E[e^2]/512^2 for a busy
+  residue), so that alpha1 follows the change of mean slope that alpha3 makes instead of
+  relearning it in its slow gears.
+- The gears count updates in blocks of 2^17. A step shift s is 2^(s - 26) x D_LMS.
+
+| gear block (2^17 updates) | 0 | 1 | 2, 3 | 4, 5 | 6, 7 | 8, 9 | 10, 11 | 12, 13 | 14, 15 | 16 on |
+|---|---|---|---|---|---|---|---|---|---|---|
+| alpha1 shift | 5 | 3 | 3 | 2 | 2 | 1 | 1 | 0 | -1 | -2 |
+| alpha2 shift | 4 | 4 | 2 | 2 | 1 | 1 | 1 | 0 | 0 | 0 |
+| alpha3 shift | idle | idle | 5 | 5 | 3 | 3 | 1 | 0 | 0 | 0 |
+
+alpha1 leaves a 22% start error within one block at 2^-21, and its last gears are slow enough
+that SNDR at 64 to 65 dB stays within the R12 band. alpha3 waits until alpha1 is within about 2%,
+because before that its set sees mostly alpha1's error and overshoots.
+
+### Schedules tried
+
+The schedules were compared on the model with a copy of its loop that rebuilt the bank at each
+window's end rather than in place, on 16 stages (G 3.5 and 4.5, HD2 and HD3 of -44 dBc of both
+signs with alternating 30 mV errors, and HD2 positive with two 10 mV draws), from both starts, on
+the calibration sine of the model bench. "Late" counts runs that converged after 2^21 samples.
+
+| schedule | worst convergence | late | worst SNDR at 2^21 | worst at 2^22 | worst INL |
+|---|---|---|---|---|---|
+| first design: alpha1 every sample, alpha2 and alpha3 above 64, 2^-23 then 2^-26 | never | 17 of 32 | 53.4 dB | 53.6 dB | 1.99 LSB |
+| alpha3 above 192, same gears | 4.19M | 32 of 32 | 54.8 dB | 57.2 dB | 1.28 LSB |
+| alpha3 above 224, alpha2 and alpha3 at 2^-22 from 256K, 2^-26 from 1.5M | 3.80M | 25 of 32 | 57.9 dB | 61.5 dB | 0.75 LSB |
+| and alpha1 at 2^-24 from 256K to 1.5M | 3.34M | 9 of 32 | 60.4 dB | 61.5 dB | 0.71 LSB |
+| alpha3 band 64 to 144 with its step negated, alpha1 every sample | never | 6 of 32 | 54.5 dB | 54.8 dB | 1.50 LSB |
+| alpha1 above 192, alpha3 band 64 to 144 negated | never, diverged | 30 of 32 | 39.7 dB | 38.8 dB | 8.95 LSB |
+| alpha3 above 256, alpha3 gears 2^-21 to 2^-26 from 384K | 3.15M | 5 of 32 | 62.8 dB | 62.7 dB | 0.58 LSB |
+| and alpha3's step fed to alpha1 at a quarter, alpha1 down to 2^-27 | 2.16M | 2 of 32 | 62.4 dB | 62.8 dB | 0.57 LSB |
+| and alpha1 at 2^-21 for the first 128K | 1.31M | 0 of 32 | 62.9 dB | 62.9 dB | 0.57 LSB |
+
+The last of these was then run on 27 stages (the 16 and the 8 missing HD2-negative draws, and three
+stages of -55 dBc at G = 3.7, 4.0 and 4.3 with 10 mV draws, like the corners) with four seeds of
+the dither and the noise:
+
+| alpha1 gears after 1M | worst convergence | late | worst SNDR at 2^21 |
+|---|---|---|---|
+| 2^-25 from 1M, 2^-26 from 1.25M, 2^-27 from 1.75M | 2.62M | 5 of 162 | 62.4 dB |
+| 2^-25 from 1M, 2^-26 from 1.5M, 2^-27 from 2M | 2.10M | 0 of 216 | 62.2 dB |
+| as built: 2^-26 from 1.5M, 2^-27 from 1.75M, 2^-28 from 2M | 1.84M | 0 of 216 | 62.3 dB |
+| as built, without the feed to alpha1 | 1.90M | 0 of 108 | 62.3 dB |
+| as built, alpha2 and alpha3 also a gear lower from 1.75M | 1.84M | 0 of 216 | 62.3 dB |
+
+The late runs were the -55 dBc stages, where SNDR sits at 64 to 65 dB and 0.3% of alpha1 wander
+moves it by 1 dB. The feed was kept for its 0.5 dB at 2^21 samples.
+
+### Failures met
+
+- The alpha3 gate first sat at 256 LSB12. With ideal comparators the residue ends exactly there,
+  so almost no sample passed, and alpha3 stayed wherever the first blocks had left it (0.0505
+  against 0.0747, flat from 1M to 4M samples on a G = 4 stage). Fix: the gate at 224 LSB12, which
+  leaves the outer 12% of each side for any comparator error within the 30 mV limit. At the
+  limit stages 224 and 256 read the same within 0.1 dB.
+- alpha3 started at 128K samples at 2^-22 while alpha1 was still 10% off (from the 4/4.5 start
+  at G = 3.5). Its set then saw mostly alpha1's error, it overshot by 0.02, and the pair took
+  about 3M samples to come back along their slow combination. Fix: alpha3 idle for two blocks,
+  and alpha1's first block at 2^-21.
+- alpha1 at 2^-24 until 1.5M samples wandered 0.57% in 130K samples on the stages with 10 mV
+  draws, which share one noise record, and the switch to 2^-26 froze that error. Fix: alpha1 a
+  gear lower every 512K samples, with the feed taking alpha3's change of mean slope.
+- The model test of the drive matrix first asked every diagonal entry to be negative. With
+  alpha3's share, alpha1's row has a positive diagonal in blocks 4 and 5 (alpha3 at 2^-21, alpha1
+  at 2^-24), because alpha3's set answers alpha1's error and a quarter of that comes back. The
+  pair still settles (both eigenvalues negative), so the test checks each loop on its own samples
+  for the stable sign and the pair with the feed for settling.
+- alpha3 settles 10 to 20% from the SNDR-best value on some stages, because the loop drives the
+  slope at the residue's edges to zero and the LUT's bins make that point differ from the one
+  that minimises the error power. The SNDR then stays within 1.1 dB of the best coefficients at
+  2^21 samples (median 0.46 dB, model_limits), so the aim of 5% was not held.
+
 ## Calibration word widths
 
 - The first bank held alpha1 (k - 7.5) with 6 fractional bits, and the correction shifted it up by 7
