@@ -78,9 +78,10 @@ the dither as it enters the residue and the error word D_LMS = corrected residue
 
 | item | value |
 |---|---|
-| alpha1 step | 2^-23 for the first 2^19 samples, then 2^-26 |
-| alpha2 and alpha3 steps | 2^-26, from sample 2^19 on |
-| alpha2 and alpha3 gate | abs(D_LMS) above 64 LSB12 |
+| alpha1 samples | every sample, less a quarter of each alpha3 step |
+| alpha2 samples | abs(D_LMS) above 64 LSB12 |
+| alpha3 samples | abs(D_LMS) above 224 LSB12 |
+| steps | 2^(s - 26) x D_LMS, s by gear block of 2^17 updates as below |
 | alpha1, alpha2 and alpha3 range | +-2, +-1/4 and +-1/4, saturating |
 | averaging | N = 64 samples |
 | precompute | one set of forward differences writes the 8 weights at clocks 1 to 8 of the window, LUT2 at 10 to 17 and LUT3 at 19 to 34, in place, under an enable; a table whose average did not move is not rewritten |
@@ -92,9 +93,25 @@ moves by about one LSB a window, far below the loop's own noise. Every register 
 change on every clock sits behind a clock gate (sky130_fd_sc_hd__dlclkp_1 in the flow), and an
 estimator's top bits are clocked only when a step carries into them.
 
-Note that alpha3 settles along a slow direction shared with alpha1, so within the 2^22 samples of
-the convergence run it moves little and alpha1 takes up the mean slope of the amplifier's HD3. At
-the amplifier's own HD3 this costs less than 1 dB of SNDR (design notes, "Calibration schedule").
+| gear block | 0 | 1 | 2, 3 | 4, 5 | 6, 7 | 8, 9 | 10, 11 | 12, 13 | 14, 15 | 16 on |
+|---|---|---|---|---|---|---|---|---|---|---|
+| alpha1 s | 5 | 3 | 3 | 2 | 2 | 1 | 1 | 0 | -1 | -2 |
+| alpha2 s | 4 | 4 | 2 | 2 | 1 | 1 | 1 | 0 | 0 | 0 |
+| alpha3 s | no update | no update | 5 | 5 | 3 | 3 | 1 | 0 | 0 | 0 |
+
+The gears count updates, one a sample from the first filled bank on, so the last gear starts at
+sample 2,097,187 after reset. alpha1 on every sample and alpha3 on the samples near the residue's
+ends see the amplifier's cube with weights far enough apart that both loops settle within 2^21
+samples at the specification's limits, and the quarter of each alpha3 step taken off alpha1 keeps
+the mean slope that alpha1 tracks from moving as alpha3 arrives (design notes, "Estimators at the
+limits").
+
+![alpha1, alpha2 and alpha3 from both starts at a stage at the limits](convergence_limits.png)
+
+The figure is written by `doc/plots.py` from the model alone, at the model_limits stage with the
+lowest SNDR (G = 3.5, HD2 and HD3 of -44 dBc, compressive, 30 mV alternating comparator errors,
+200 uV of noise). The dotted lines are the coefficients that maximise SNDR, found by a scan with
+no estimation.
 
 ## Results by corner
 

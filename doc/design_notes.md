@@ -334,7 +334,7 @@ and the test sine's turning points). For the cube the drive of the set above T o
 of half-width L weighs (L^3 + 2 T^3)/L^3 against alpha1's, so every set that reaches the edges
 gives alpha1 and alpha3 nearly the same row: 1.03 at T = 64. The sets of the first design read
 -0.1 to 0.03 for 1 - (cross drives)/(own drives) at the limit stages, where 0 is parallel. At
-T = 224 the weight is 1.67, and the loops read 0.48 to 0.64 in the model test.
+T = 224 the weight is 2.34, and the loops read 0.48 to 0.64 in the model test.
 
 ### What is built
 
@@ -342,13 +342,7 @@ T = 224 the weight is 1.67, and the loops read 0.48 to 0.64 in the model test.
 - Each alpha3 step is also taken off alpha1 at a quarter (3 alpha1 E[e^2]/512^2 for a busy
   residue), so that alpha1 follows the change of mean slope that alpha3 makes instead of
   relearning it in its slow gears.
-- The gears count updates in blocks of 2^17. A step shift s is 2^(s - 26) x D_LMS.
-
-| gear block (2^17 updates) | 0 | 1 | 2, 3 | 4, 5 | 6, 7 | 8, 9 | 10, 11 | 12, 13 | 14, 15 | 16 on |
-|---|---|---|---|---|---|---|---|---|---|---|
-| alpha1 shift | 5 | 3 | 3 | 2 | 2 | 1 | 1 | 0 | -1 | -2 |
-| alpha2 shift | 4 | 4 | 2 | 2 | 1 | 1 | 1 | 0 | 0 | 0 |
-| alpha3 shift | idle | idle | 5 | 5 | 3 | 3 | 1 | 0 | 0 | 0 |
+- The gears count updates in blocks of 2^17, with the step shifts tabled in the datasheet.
 
 alpha1 leaves a 22% start error within one block at 2^-21, and its last gears are slow enough
 that SNDR at 64 to 65 dB stays within the R12 band. alpha3 waits until alpha1 is within about 2%,
