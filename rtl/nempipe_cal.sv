@@ -33,9 +33,11 @@ module nempipe_cal (
   localparam int SUB_RANGE_SHIFT   = 9;     // 512 LSB12
   localparam int DITHER_LSB        = 64;
   localparam int GATE_LSB          = 64;
-  localparam int STEP_FAST_SHIFT   = 3;
-  localparam int STEP_SLOW_SHIFT   = 0;
-  localparam int FAST_SAMPLES      = 1 << 19;
+  localparam int ALPHA3_GATE_LSB   = 224;
+  localparam int FEED_SHIFT        = 2;
+  localparam int GEAR_BLOCK_SHIFT  = 17;
+  localparam int GEAR_BLOCKS       = 16;
+  localparam int STEP_MAX_SHIFT    = 5;
   localparam int AVERAGE_SHIFT     = 6;
   localparam int STORED_WEIGHTS    = 8;
   localparam int PRECOMPUTE_PERIOD = 1;
@@ -53,10 +55,12 @@ module nempipe_cal (
   localparam int LEVEL_BITS         = VALUE_BITS + 1;                      // output word in Q.6
   localparam int WIDE_OUT_BITS      = LEVEL_BITS - OUT_SHIFT;
   localparam int RAW_MAGNITUDE_BITS = VALUE_BITS - RESIDUE_FRAC;
-  localparam int STEP_BITS          = VALUE_BITS + STEP_FAST_SHIFT + 1;    // abs of any step fits
+  localparam int STEP_BITS          = VALUE_BITS + STEP_MAX_SHIFT + 1;     // any move of an estimate fits
   localparam int WINDOW_BITS        = AVERAGE_SHIFT;
   localparam int WINDOW             = 1 << AVERAGE_SHIFT;
-  localparam int SAMPLE_BITS        = $clog2(FAST_SAMPLES + 1);
+  localparam int LAST_GEAR_WINDOWS  = GEAR_BLOCKS << (GEAR_BLOCK_SHIFT - AVERAGE_SHIFT);
+  localparam int GEAR_COUNT_BITS    = $clog2(LAST_GEAR_WINDOWS + 1);
+  localparam int BLOCK_BITS         = $clog2(GEAR_BLOCKS + 1);
   localparam int LUT2_ENTRIES       = 1 << LUT2_INDEX_BITS;
   localparam int LUT3_ENTRIES       = 1 << LUT3_INDEX_BITS;
   localparam int WEIGHT_LOAD_STEP   = 0;
@@ -66,10 +70,9 @@ module nempipe_cal (
   localparam int LOW_BITS           = STEP_BITS - 1;    // estimate bits below the top part
 
   // A term lies within 2N - 1 steps of the terms that made the average in use, and one step
-  // moves it by at most the largest D_LMS at the largest step, plus one for the cut.
-  localparam int STEP_MAX_SHIFT     = STEP_FAST_SHIFT > STEP_SLOW_SHIFT ? STEP_FAST_SHIFT
-                                                                        : STEP_SLOW_SHIFT;
-  localparam int MOVE1              = (1 << (VALUE_BITS - 1 + STEP_MAX_SHIFT - AVERAGE1_DROP)) + 1;
+  // moves it by at most the largest D_LMS at the largest step, plus one for the cut. alpha1's
+  // move adds a quarter of alpha3's step to its own, so twice the largest step bounds it.
+  localparam int MOVE1              = (1 << (VALUE_BITS + STEP_MAX_SHIFT - AVERAGE1_DROP)) + 1;
   localparam int MOVE23             = (1 << (VALUE_BITS - 1 + STEP_MAX_SHIFT - AVERAGE23_DROP)) + 1;
   localparam int DEVIATION1_BITS    = $clog2(WINDOW * (2 * WINDOW - 1) * MOVE1 + 1) + 1;
   localparam int DEVIATION23_BITS   = $clog2(WINDOW * (2 * WINDOW - 1) * MOVE23 + 1) + 1;
@@ -82,6 +85,7 @@ module nempipe_cal (
 
   localparam int DITHER_Q      = DITHER_LSB << RESIDUE_FRAC;
   localparam int GATE_Q        = GATE_LSB << RESIDUE_FRAC;
+  localparam int ALPHA3_GATE_Q = ALPHA3_GATE_LSB << RESIDUE_FRAC;
   localparam int MID_LEVEL_Q   = ((1 << SUB_RANGE_SHIFT) + (1 << (SUB_RANGE_SHIFT + 1))
                                   + (1 << (SUB_RANGE_SHIFT - 1))) << RESIDUE_FRAC;   // 3.5 sub-ranges
   localparam int OUT_ROUND     = 1 << (OUT_SHIFT - 1);
@@ -100,6 +104,10 @@ module nempipe_cal (
     $error("the precompute does not finish within the averaging window");
   end
 
+  if (AVERAGE_SHIFT > GEAR_BLOCK_SHIFT) begin : gear_check
+    $error("a gear block does not hold whole averaging windows");
+  end
+
   // STATE
   logic signed [ALPHA1_BITS-1:0]    estimate1;
   logic signed [ALPHA23_BITS-1:0]   estimate2, estimate3;
@@ -111,7 +119,7 @@ module nempipe_cal (
   logic signed [AVERAGE1_BITS-1:0]  average1;
   logic signed [AVERAGE23_BITS-1:0] average2, average3;
   logic        [WINDOW_BITS-1:0]    window;
-  logic        [SAMPLE_BITS-1:0]    samples;       // stops at FAST_SAMPLES, which selects the slow gear
+  logic        [GEAR_COUNT_BITS-1:0] gear_count;  // windows of updates, stopping at the last gear
   logic                             filled;        // the bank has been written once
   logic                             changed1, changed2, changed3;   // averages that moved at the last window
 
@@ -243,22 +251,77 @@ module nempipe_cal (
     return {raise || lower, raise ? top + 1'b1 : lower ? top - 1'b1 : top, low[LOW_BITS-1:0]};
   endfunction
 
-  logic                           slow, gate;
-  logic signed [STEP_BITS-1:0]    step;
+  // a step word shifted, a negative shift dropping bits as the model's >> does
+  function automatic logic signed [STEP_BITS-1:0] shifted(
+      input logic signed [STEP_BITS-1:0] word,
+      input int                          shift);
+    return shift >= 0 ? word <<< shift : word >>> -shift;
+  endfunction
+
+  // GEARS
+  // The cases give ALPHA1_SHIFTS, ALPHA2_SHIFTS and ALPHA3_SHIFTS of model/formats.py, one block
+  // of updates a label. alpha2's step is shifted from D_LMS, alpha3's from alpha2's, and alpha1's
+  // from either, so that each step picks one of four words or fewer. A shift down rounds as the
+  // model's >> on D_LMS does, because no word it starts from has dropped bits.
+  // While alpha3 waits, its step word serves alpha1 alone. At block 0 it is D_LMS << 6, one more
+  // than the largest gear shift, which STEP_BITS still holds.
+  logic [BLOCK_BITS-1:0]          block;
+  logic                           last_gear, idle3;
+  logic signed [STEP_BITS-1:0]    step1, step2, step3;
+
+  always_comb begin
+    block = BLOCK_BITS'(gear_count >> (GEAR_BLOCK_SHIFT - AVERAGE_SHIFT));
+    last_gear = gear_count == GEAR_COUNT_BITS'(LAST_GEAR_WINDOWS);
+
+    case (block)
+      0, 1:                       step2 = shifted(STEP_BITS'(error), 4);
+      2, 3, 4, 5:                 step2 = shifted(STEP_BITS'(error), 2);
+      6, 7, 8, 9, 10, 11:         step2 = shifted(STEP_BITS'(error), 1);
+      default:                    step2 = shifted(STEP_BITS'(error), 0);
+    endcase
+
+    idle3 = 1'b0;
+    case (block)
+      0:                          begin step3 = shifted(step2, 2); idle3 = 1'b1; end
+      1:                          begin step3 = shifted(step2, 0); idle3 = 1'b1; end
+      2, 3, 4, 5:                 step3 = shifted(step2, 3);
+      6, 7, 8, 9:                 step3 = shifted(step2, 2);
+      default:                    step3 = shifted(step2, 0);
+    endcase
+
+    case (block)
+      4, 5, 8, 9, 10, 11, 12, 13: step1 = shifted(step2, 0);
+      2, 3, 16:                   step1 = shifted(step3, -2);
+      default:                    step1 = shifted(step3, -1);
+    endcase
+  end
+
+  logic                           gate2, gate3, feed_round;
+  logic signed [STEP_BITS-1:0]    feed, move1;
   logic signed [ALPHA1_BITS-1:0]  start;
   logic signed [ALPHA1_BITS-1:0]  next_estimate1;
   logic signed [ALPHA23_BITS-1:0] next_estimate2, next_estimate3;
   logic                           top1_moves, top2_moves, top3_moves;
 
   always_comb begin
-    slow = samples == SAMPLE_BITS'(FAST_SAMPLES);
-    step = slow ? STEP_BITS'(error) <<< STEP_SLOW_SHIFT : STEP_BITS'(error) <<< STEP_FAST_SHIFT;
-    gate = slow && (error > VALUE_BITS'(GATE_Q) || error < -VALUE_BITS'(GATE_Q));
-    {top1_moves, next_estimate1} = moved1(estimate1, step, dith);
+    gate2 = error > VALUE_BITS'(GATE_Q) || error < -VALUE_BITS'(GATE_Q);
+    gate3 = !idle3 && (error > VALUE_BITS'(ALPHA3_GATE_Q) || error < -VALUE_BITS'(ALPHA3_GATE_Q));
+
+    // alpha3's move, with its direction, is shifted down by FEED_SHIFT and taken off alpha1. For
+    // a step down the shift of the negated word is one below the negated shift of the step when
+    // the dropped bits are not all zero, so alpha1 then gains one more.
+    feed = '0;
+    if (gate3)
+      feed = step3 >>> FEED_SHIFT;
+    feed_round = gate3 && !dith && step3[FEED_SHIFT-1:0] != '0;
+    move1 = step1 + ~feed + STEP_BITS'(!feed_round);
+    {top1_moves, next_estimate1} = moved1(estimate1, move1, dith);
+
     // alpha2 moves by the step's magnitude, so a negative step reverses the direction instead
-    // of being negated
-    {top2_moves, next_estimate2} = moved23(estimate2, step, dith ^ step[STEP_BITS-1]);
-    {top3_moves, next_estimate3} = moved23(estimate3, step, dith);
+    // of being negated. This needs alpha2's shifts to be zero or more.
+    {top2_moves, next_estimate2} = moved23(estimate2, step2, dith ^ step2[STEP_BITS-1]);
+    {top3_moves, next_estimate3} = moved23(estimate3, step3, dith);
+
     if (alpha1_start > ALPHA_BITS'(ALPHA1_MAX))
       start = ALPHA1_MAX;
     else if (alpha1_start < ALPHA_BITS'(ALPHA1_MIN))
@@ -295,7 +358,7 @@ module nempipe_cal (
   // The weights are loaded at step 0 and written at steps 1 to 8, LUT2 is loaded at step 9 and
   // written at 10 to 17, LUT3 is loaded at 18 and written at 19 to 34. A table whose average did
   // not move is left alone, because it would be rewritten with the same entries.
-  logic                        tick, weight_phase, lut2_phase, lut3_phase, load, run;
+  logic                        tick, weight_phase, lut2_phase, lut3_phase, load, run, bank_done;
   logic [WINDOW_BITS-1:0]      precompute_step;
   logic [STORED_WEIGHTS-1:0]   weight_enable;
   logic [LUT2_ENTRIES-1:0]     lut2_enable;
@@ -311,6 +374,7 @@ module nempipe_cal (
         || precompute_step == WINDOW_BITS'(LUT2_LOAD_STEP)
         || precompute_step == WINDOW_BITS'(LUT3_LOAD_STEP);
     run = tick && (weight_phase && changed1 || lut2_phase && changed2 || lut3_phase && changed3);
+    bank_done = tick && precompute_step == WINDOW_BITS'(LAST_STEP);
     for (int j = 0; j < STORED_WEIGHTS; j++)
       weight_enable[j] = precompute_step == WINDOW_BITS'(WEIGHT_LOAD_STEP + 1 + j);
     for (int i = 0; i < LUT2_ENTRIES; i++)
@@ -322,28 +386,34 @@ module nempipe_cal (
   // CLOCK GATES
   // A gated register with a synchronous reset keeps its clock while rst_n is low. The top part of
   // an estimate is clocked only when a step carries into it.
-  logic clk_estimate1, clk_estimate1_high, clk_estimate23, clk_estimate2_high, clk_estimate3_high;
-  logic clk_samples, clk_average, clk_acc;
+  logic clk_estimate1, clk_estimate1_high, clk_estimate2, clk_estimate2_high;
+  logic clk_estimate3, clk_estimate3_high;
+  logic clk_gear_count, clk_average, clk_acc;
   logic clk_deviation1, clk_deviation2, clk_deviation3;
-  logic update23;
+  logic update2, update3;
 
-  assign update23 = filled && gate;
+  assign update2 = filled && gate2;
+  assign update3 = filled && gate3;
 
   OPENROAD_CLKGATE estimate1_gate (.CK(clk), .E(filled || !rst_n), .GCK(clk_estimate1));
   OPENROAD_CLKGATE estimate1_high_gate (
     .CK(clk),
     .E((filled && top1_moves) || !rst_n),
     .GCK(clk_estimate1_high));
-  OPENROAD_CLKGATE estimate23_gate (.CK(clk), .E(update23 || !rst_n), .GCK(clk_estimate23));
+  OPENROAD_CLKGATE estimate2_gate (.CK(clk), .E(update2 || !rst_n), .GCK(clk_estimate2));
   OPENROAD_CLKGATE estimate2_high_gate (
     .CK(clk),
-    .E((update23 && top2_moves) || !rst_n),
+    .E((update2 && top2_moves) || !rst_n),
     .GCK(clk_estimate2_high));
+  OPENROAD_CLKGATE estimate3_gate (.CK(clk), .E(update3 || !rst_n), .GCK(clk_estimate3));
   OPENROAD_CLKGATE estimate3_high_gate (
     .CK(clk),
-    .E((update23 && top3_moves) || !rst_n),
+    .E((update3 && top3_moves) || !rst_n),
     .GCK(clk_estimate3_high));
-  OPENROAD_CLKGATE samples_gate (.CK(clk), .E(!slow || !rst_n), .GCK(clk_samples));
+  OPENROAD_CLKGATE gear_count_gate (
+    .CK(clk),
+    .E((filled && bank_done && !last_gear) || !rst_n),
+    .GCK(clk_gear_count));
   OPENROAD_CLKGATE average_gate (.CK(clk), .E(last_count || !rst_n), .GCK(clk_average));
   OPENROAD_CLKGATE deviation1_gate (.CK(clk), .E(first_count || offset1 != '0), .GCK(clk_deviation1));
   OPENROAD_CLKGATE deviation2_gate (.CK(clk), .E(first_count || offset2 != '0), .GCK(clk_deviation2));
@@ -359,14 +429,14 @@ module nempipe_cal (
       ready  <= 1'b0;
     end else begin
       window <= window + 1'b1;
-      if (tick && precompute_step == WINDOW_BITS'(LAST_STEP))
+      if (bank_done)
         filled <= 1'b1;
       dout  <= filled ? out_word : '0;
       ready <= filled;
     end
   end
 
-  // ESTIMATES, alpha2 and alpha3 only in the slow gear and above the gate
+  // ESTIMATES, alpha2 and alpha3 only above their gates
   assign estimate1 = {estimate1_high, estimate1_low};
   assign estimate2 = {estimate2_high, estimate2_low};
   assign estimate3 = {estimate3_high, estimate3_low};
@@ -377,10 +447,11 @@ module nempipe_cal (
   always_ff @(posedge clk_estimate1_high)
     estimate1_high <= rst_n ? next_estimate1[ALPHA1_BITS-1:LOW_BITS] : start[ALPHA1_BITS-1:LOW_BITS];
 
-  always_ff @(posedge clk_estimate23) begin
+  always_ff @(posedge clk_estimate2)
     estimate2_low <= rst_n ? next_estimate2[LOW_BITS-1:0] : '0;
+
+  always_ff @(posedge clk_estimate3)
     estimate3_low <= rst_n ? next_estimate3[LOW_BITS-1:0] : '0;
-  end
 
   always_ff @(posedge clk_estimate2_high)
     estimate2_high <= rst_n ? next_estimate2[ALPHA23_BITS-1:LOW_BITS] : '0;
@@ -388,11 +459,16 @@ module nempipe_cal (
   always_ff @(posedge clk_estimate3_high)
     estimate3_high <= rst_n ? next_estimate3[ALPHA23_BITS-1:LOW_BITS] : '0;
 
-  always_ff @(posedge clk_samples) begin
+  // GEAR COUNT
+  // The estimators update on every cycle from the first filled bank on, so the updates are N
+  // times the windows counted here plus the place in the window. A gear block holds whole
+  // windows, and the count moves at the window count that completes the bank, the last one
+  // before the first update.
+  always_ff @(posedge clk_gear_count) begin
     if (!rst_n)
-      samples <= '0;
+      gear_count <= '0;
     else
-      samples <= samples + 1'b1;
+      gear_count <= gear_count + 1'b1;
   end
 
   // AVERAGES, of the estimates before each sample's update
