@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from icarus import ROOT, BenchError, simulate, summary_line, work_folder
+from icarus import ROOT, BenchError, summary_line, work_folder
+from verilator import simulate
 
 RECORD = ROOT / "build" / "cal" / "record.txt"
 BENCH = ROOT / "tb" / "nempipe_cal_tb.sv"

@@ -80,9 +80,13 @@ module nempipe_cal_tb;
       fail("no +samples= given");
       expected_samples = 0;
     end
-    handle = (path == "") ? 0 : $fopen(path, "r");
-    if (handle == 0 && path != "")
-      fail({"cannot open ", path});
+    // A ternary around $fopen breaks Verilator 5.046's C++ output.
+    handle = 0;
+    if (path != "") begin
+      handle = $fopen(path, "r");
+      if (handle == 0)
+        fail({"cannot open ", path});
+    end
 
     if (handle != 0) begin
       next_data_line(found, line);
@@ -109,10 +113,16 @@ module nempipe_cal_tb;
         fail($sformatf("the record ended after %0d of %0d samples", samples, expected_samples));
         break;
       end
-      extra = "";
-      fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %s", code_n, code_dith, code_k2,
+      // A field beyond the eleventh is looked for in a second scan, because Verilator counts a
+      // trailing %s that finds nothing as a failed scan.
+      fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d", code_n, code_dith, code_k2,
                        code_k3, code_k4, code_k5, want_dout, want_ready, want_alpha1,
-                       want_alpha2, want_alpha3, extra);
+                       want_alpha2, want_alpha3);
+      extra = "";
+      if (fields == 11)
+        fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %s", code_n, code_dith, code_k2,
+                         code_k3, code_k4, code_k5, want_dout, want_ready, want_alpha1,
+                         want_alpha2, want_alpha3, extra) == 12 ? 12 : 11;
       if (fields != 11) begin
         fail($sformatf("line of sample %0d does not parse: %s", samples, line));
         break;

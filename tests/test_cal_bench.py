@@ -3,6 +3,7 @@ import pytest
 import cal_reset
 import cal_rtl
 import icarus
+import verilator
 
 
 def text_of(cases, name):
@@ -100,6 +101,20 @@ def test_compile_failure_fails(tmp_path):
     bench.write_text("module broken_tb; wire [3:0] a = ; endmodule\n")
     with pytest.raises(icarus.BenchError):
         icarus.simulate("broken", bench, tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["verilator", "c++"])
+def test_missing_verilator_or_compiler_fails(monkeypatch, tmp_path, missing):
+    monkeypatch.setattr(verilator.shutil, "which", lambda tool: None if tool == missing else tool)
+    with pytest.raises(icarus.BenchError, match=missing):
+        verilator.simulate("cal_rtl", cal_rtl.BENCH, tmp_path)
+
+
+def test_verilator_compile_failure_fails(tmp_path):
+    bench = tmp_path / "broken_tb.sv"
+    bench.write_text("module broken_tb; wire [3:0] a = ; endmodule\n")
+    with pytest.raises(icarus.BenchError, match="verilator failed"):
+        verilator.simulate("broken", bench, tmp_path)
 
 
 def test_unset_work_folder_fails(monkeypatch):
