@@ -13,7 +13,7 @@ WORK = ROOT / "build" / "flow"
 DESIGN = "sky130hd/nempipe_cal/base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-BUILD_JOBS = 4                  # as NUM_CORES in config.mk
+BUILD_JOBS = int(os.environ.get("NUM_CORES", "4"))      # as NUM_CORES in config.mk
 
 NOTES = (
     f"power_uw is at the typical Liberty ({TYPICAL_LIBERTY}) with nominal RC extraction, and takes every net's "

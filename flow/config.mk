@@ -17,7 +17,10 @@ export VERILOG_DEFINES = -DOPENROAD_CLKGATE
 export ABC_AREA = 1
 
 export CORE_UTILIZATION = 40
-export NUM_CORES = 4
+
+# THREADS
+# The environment may set fewer, as on a machine that is shared.
+export NUM_CORES ?= 4
 
 # CELL PADDING
 # One free site on each side of every cell. Abutting rows of cells made the router's pin access
