@@ -688,6 +688,89 @@ nominal RC, zero delay).
   placement put on high-fanout nets 32 uW. The correction path and the estimators' adders work on
   every sample.
 
+## Calibration logic for the new gears
+
+The RTL follows the model's gear tables (ALPHA1_SHIFTS, ALPHA2_SHIFTS and ALPHA3_SHIFTS) and its
+feed of alpha3's step to alpha1, and matches the record of 2,105,379 samples, which crosses every
+change of gear, on every word. The gear count is a count of averaging windows from the first filled
+bank on. It moves once a window, at the count that completes the bank, and stops at 2^15 windows
+(2^21 updates). Its 16 flip-flops are therefore clocked once a window and not at all in the last gear,
+where the old sample count had 20 flip-flops clocked on every cycle until its gear changed.
+
+- alpha2's step is D_LMS shifted by 4, 2, 1 or 0, alpha3's is alpha2's shifted by 3, 2 or 0, and
+  alpha1's is one of three words taken from alpha2's or alpha3's. While alpha3 waits, its word
+  serves alpha1 alone, and at block 0 it is D_LMS << 6, which the step word still holds. A shift
+  down from these words rounds as the model's does, because none of them has dropped bits.
+- alpha1's move is its own step less the shifted alpha3 step and, for a step down with dropped
+  bits, one more. It is one adder with a carry in, and the estimate's low part adds the result as
+  before.
+- The largest step is now D_LMS << 5, so each estimate is split at bit 24 and the deviation sums
+  are two bits wider. alpha2 and alpha3 have separate gates, so their low parts have separate clock
+  gates.
+
+cal_rtl now runs in Verilator. The bench took 40.7 CPU-s on the full record (13.6 to build, 24.5 to
+run). Icarus ran the old record at about 3,150 samples a second (532,480 samples in 169 CPU-s), which
+would be about 11 CPU-minutes here. At -O1 the build and the run took the same time as at
+Verilator's default, so the default is kept. cal_reset stays in Icarus, which keeps X.
+
+The flow figures below are from `make flow` with NUM_CORES=3 in the environment (run M), against
+run J of the old gears.
+
+| | run J (commit f6ce439) | run M, new gears |
+|---|---|---|
+| power_uw | 303.1 | 308.8 |
+| clock tree / sequential / combinational (uW) | 44.5 / 67.0 / 191.6 | 37.7 / 54.3 / 216.9 |
+| cell_area_um2 | 47,566 | 49,864 |
+| setup, hold slack | | 24.86 ns, 0.098 ns |
+| route violations | 0 | 0 |
+| flow CPU, power CPU | 19.9 CPU-min | 24.6 CPU-min, 3.9 CPU-min |
+
+Run M has 716 flip-flops and 45 clock gates in 5,690 cells. The detailed router went from 1,405
+violations through 324, 342 and 27 to none, and a second run cleared the one left. The gate-level
+run matched the record on all 2,162,723 samples, and the power window is samples 2,097,187 to
+2,162,722. In that window alpha3's low part is clocked on 19% of the cycles, against 74% for
+alpha2's, whose gate it shared before, and the clock tree and sequential parts fell. The
+combinational part, which holds the step words and alpha1's move adder, rose by 25 uW.
+
+The area row leaves a margin of 136 um^2. The runs below are whole flow runs in a scratch folder
+(the stock make, no slack or power script), each with three threads. Synthesis area is the flow's
+own yosys report.
+
+| run | RTL | synthesis area | cell_area_um2 | detailed route | flow CPU |
+|---|---|---|---|---|---|
+| | commit f6ce439 | 43,339 | | | |
+| | each step a case of D_LMS's shifts (7, 4 and 4 words), alpha1's move as step - feed - round | 46,731 | | | |
+| | then alpha1's move as one adder with a carry in | 45,977 | | | |
+| K | then the gear count once a window | 45,910 | 50,400 | 1,647 to none in five passes | 29.0 CPU-min |
+| L | then the steps shifted from alpha2's and alpha3's words (as committed) | 45,451 | 49,839 | 1,631 to 1 in five passes, none after a second run | 35.2 CPU-min |
+
+- Run K missed the 50,000 um^2 row. The step selection was the largest new item. On the step logic
+  alone (flip-flops on the outputs, yosys with the flow's abc script), D_LMS's shifts for each step
+  read 3,560 um^2, steps from alpha2's word with four words for alpha1 3,349, and the committed
+  three words for alpha1 3,032.
+- abc's result moves by a few hundred um^2 with the way a function is written. The committed
+  logic read 45,726 um^2 with alpha3's wait written as a compare and 45,451 with it in the case.
+  Steps from alpha2's word selected by a difference of shifts read 47,026, and alpha3's step forced
+  to zero below its gate, so that the feed needs no gate of its own, read 46,480 against 45,977.
+  Neither was kept.
+- Runs L and M of the same synthesis result differ by 25 um^2 (three more buffers, one more clock
+  buffer and one more antenna diode in M, one hold buffer fewer). The largest item that the flow
+  adds is the port buffers, 121 clkdlybuf4s15_1 cells of 1,211 um^2 in all.
+
+Failures and fixes:
+
+- `feed = gate3 ? step3 >>> FEED_SHIFT : '0` made the whole conditional unsigned, because `'0` is,
+  so the shift brought in zeros. alpha1 mismatched by 2^23 from sample 262,207, the first window end
+  after alpha3's first move. The feed is now assigned under an if.
+- Verilator 5.046 wrote C++ that does not compile for a ternary around $fopen, as in the gate-level
+  testbench. $sscanf with a trailing %s returned -1 on a line of 11 fields, where Icarus returns 11.
+  The testbench scans the 11 fields and looks for a twelfth in a second scan.
+- Icarus 13 rejects unpacked array parameters ("sorry: unpacked array parameters are not supported
+  yet"), so the gear tables are case statements. tests/test_formats.py works out each coefficient's
+  shifts from them and compares them with the model's tables.
+- The old gate fault no longer applied. The new patch lowers the alpha2 gate to 32 LSB12 and
+  leaves alpha3's, and cal_rtl then reads 5,040,058 mismatches.
+
 ## CI time
 
 A clean-clone CI run took 53 minutes of wall time and about 236 CPU-minutes on 8 cores, of which
