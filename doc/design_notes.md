@@ -281,6 +281,9 @@ Extremes over the crossings that ran:
 
 ## Calibration schedule
 
+This section records the first schedule. It was replaced by the one in "Estimators at the limits"
+below, and its figures are those of the first design.
+
 The estimators follow the letter's equations (3) and (5): each step is mu times the dither's sign
 times D_LMS, or times abs(D_LMS) for alpha2. The dither enters the residue with a minus sign
 (dith = 1 adds 18.75 mV to the DAC level), so the sign taken is -1 for dith = 1. The schedule was
