@@ -17,6 +17,11 @@ OUT_MIN = -(1 << (OUT_BITS - 1))
 DITHER_Q = DITHER_LSB << RESIDUE_FRAC
 GATE_Q = GATE_LSB << RESIDUE_FRAC
 ALPHA3_GATE_Q = ALPHA3_GATE_LSB << RESIDUE_FRAC
+OUT_SHIFT = RESIDUE_FRAC - OUT_FRAC
+OUT_ROUND = 1 << (OUT_SHIFT - 1)
+SUM_SHIFT = WEIGHT_FRAC - RESIDUE_FRAC
+
+# GEARS
 IDLE = -128                     # gear table entry of a coefficient that does not update yet
 
 
@@ -27,9 +32,6 @@ def _gear_table(shifts):
 
 
 GEARS = np.stack([_gear_table(ALPHA1_SHIFTS), _gear_table(ALPHA2_SHIFTS), _gear_table(ALPHA3_SHIFTS)])
-OUT_SHIFT = RESIDUE_FRAC - OUT_FRAC
-OUT_ROUND = 1 << (OUT_SHIFT - 1)
-SUM_SHIFT = WEIGHT_FRAC - RESIDUE_FRAC
 
 # Entry scales on the averages: alpha1 (j + 1/2) in Q.13 is a1 (2j + 1) >> 4, alpha2 x 2y^2/512
 # at the bin centres in Q.6 is a2 (2i + 1)^2 >> 8 and alpha3 x y^3/512^2 is a3 (2i + 1)^3 >> 15.

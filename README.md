@@ -27,8 +27,10 @@ judges SNDR, convergence and INL, and writes the record that the logic must matc
 
 From one `.ci/run` on a clean clone of the sources as committed here (`make check`: `signoff run`
 on `signoff/gmr_amp.toml` and `signoff/nempipe.toml` side by side, ngspice 45, SKY130A, 8 cores).
-`make check` took 70.4 CPU-minutes and 15.8 minutes of wall time, as `.ci/run` prints it.
-gmr_amp ended SIGNOFF PASS in 11 s. nempipe ended SIGNOFF OPEN in 14 min 56 s, because the
+`make check` took 130.5 CPU-minutes and 29.5 minutes of wall time, as `.ci/run` prints it, on a
+machine that ran the unchanged analog benches 1.7 to 2.4 times slower than the run that read 70.4
+CPU-minutes before this estimator (design notes, "Clean-clone runs").
+gmr_amp ended SIGNOFF PASS in 17 s. nempipe ended SIGNOFF OPEN in 28 min 0 s, because the
 calibration logic's power row (cal_power) is missed and stands in `signoff/pending` with its best
 figure. Every other row of both configurations is met. The amplifier (gmr_amp) is simulated from
 its capacitance-only extraction in every stage and amplifier row. The other four cells are
@@ -46,25 +48,32 @@ corner. Corner figures are nominal unless the row runs mismatch samples.
 | amp_hd2 | amp_sweep.hd2_dbc | at most -44 dBc | -64.6 dBc worst (ss_hot) | met | extracted amplifier, 20 samples at five corners |
 | amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -53.4 dBc worst (ss_cold) | met | extracted amplifier, 20 samples at five corners |
 | comp_error | comp_trip.error_mv | at most 30 mV, 3 sigma | 18.8 (tt), 20.8 (ss_cold), 22.4 (ss_hot), 20.1 (ff_cold), 19.5 (ff_hot) | met | schematic, 30 samples at five corners |
-| sndr | model.sndr_db | at least 57 dB | 62.74 (tt), 62.47 (ss_cold), 61.06 (ss_hot), 62.39 (ff_cold), 62.06 (ff_hot) | met | model at each corner's block parameters (extracted amplifier) |
-| convergence | model.converge_samples | at most 2^21 (2097152) | 1310720 (tt), 1179648 (ss_cold), 1507328 (ss_hot), 1048576 (ff_cold), 1245184 (ff_hot) | met | model, worse of the starts 4/3.5 and 4/4.5 |
-| inl | model.inl_lsb | at most 1 LSB at 10 b | 0.42 (tt), 0.45 (ss_cold), 0.56 (ss_hot), 0.53 (ff_cold), 0.37 (ff_hot) | met | model, ramp histogram of 2^17 samples |
+| sndr | model.sndr_db | at least 57 dB | 64.76 (tt), 65.60 (ss_cold), 63.97 (ss_hot), 65.41 (ff_cold), 63.69 (ff_hot) | met | model at each corner's block parameters (extracted amplifier) |
+| convergence | model.converge_samples | at most 2^21 (2097152) | 1376256 (tt), 1310720 (ss_cold), 1507328 (ss_hot), 1310720 (ff_cold), 1245184 (ff_hot) | met | model, worse of the starts 4/3.5 and 4/4.5 |
+| inl | model.inl_lsb | at most 1 LSB at 10 b | 0.25 (tt), 0.36 (ss_cold), 0.23 (ss_hot), 0.30 (ff_cold), 0.30 (ff_hot) | met | model, ramp histogram of 2^17 samples |
+| model_limits_sndr | model_limits.sndr_db | at least 57 dB | 62.78 dB worst (G = 3.5, HD2 positive, HD3 compressive, 30 mV alternating, from 4/4.5) | met | model alone, 24 stages at the specification's limits from both starts, bank at 2^21 samples |
+| model_limits_convergence | model_limits.converge_samples | at most 2^21 (2097152) | 1835008 worst | met | model alone, the same 24 stages by the R12 rule |
+| model_limits_inl | model_limits.inl_lsb | at most 1 LSB at 10 b | 0.63 worst | met | model alone, the same 24 stages, bank at 2^21 samples |
 | model_match | model_match.residue_rms_mv | at most 2 mV | 0.235 mV rms | met | extracted amplifier against the stage model, tt |
-| cal_bit_true | cal_rtl.mismatches | 0 | 0 over 532480 samples and 7924 coefficient changes | met | Icarus against the model's record |
+| cal_bit_true | cal_rtl.mismatches | 0 | 0 over 2105379 samples and 30544 coefficient changes | met | Verilator against the model's record, which crosses every change of gear |
 | cal_reset | cal_reset.unknown_outputs | 0 | 0 | met | Icarus, X on every input during reset |
-| cal_route | cal_flow.route_violations | 0 | 0 | met | stock flow, sky130hd, 5369 cells |
-| cal_setup | cal_flow.setup_slack_ns | at least 0 | 33.34 ns | met | routed, slow and fast Liberty, 5% derate |
+| cal_route | cal_flow.route_violations | 0 | 0 | met | stock flow, sky130hd, 5690 cells |
+| cal_setup | cal_flow.setup_slack_ns | at least 0 | 24.86 ns | met | routed, slow and fast Liberty, 5% derate |
 | cal_hold | cal_flow.hold_slack_ns | at least 0 | 0.098 ns | met | routed, slow and fast Liberty, 5% derate |
-| cal_power | cal_flow.power_uw | at most 200 uW | 303.1 uW | missed, pending | routed logic, typical Liberty, gate-level activity of 2^16 samples in the last gear |
-| cal_cell_area | cal_flow.cell_area_um2 | at most 50000 um^2 | 47,566 um^2 | met | routed logic, cells without fill and decap |
-| sndr_stretch | model.sndr_db | at least 60 dB | 61.06 dB worst (ss_hot) | met, stretch | model |
+| cal_power | cal_flow.power_uw | at most 200 uW | 308.8 uW | missed, pending | routed logic, typical Liberty, gate-level activity of 2^16 samples in the last gear |
+| cal_cell_area | cal_flow.cell_area_um2 | at most 50000 um^2 | 49,864 um^2 | met | routed logic, cells without fill and decap |
+| sndr_stretch | model.sndr_db | at least 60 dB | 63.69 dB worst (ff_hot) | met, stretch | model |
 | noise_stretch | noise.input_uv | at most 150 uV rms | 210 (tt), 182 (ss_cold), 233 (ss_hot), 190 (ff_cold), 245 (ff_hot) | missed, stretch | .noise estimate, extracted amplifier, five corners |
 | gmr_amp amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -57.0 (tt), -55.4 (ss_cold), -57.7 (ff_hot) | met | extracted amplifier alone, nominal |
 | gmr_amp drc, lvs | | 0 errors, match | 0 errors (KLayout and Magic), match | met | drawn amplifier, 4416 um^2 |
 
-The project's own configuration adds five rows. function_short (stage_short.bad_samples, 0 at tt
+The project's own configuration adds eight rows. function_short (stage_short.bad_samples, 0 at tt
 on 12 held levels) gives the comparator fault a short check. convergence_tt is the convergence row
-at tt alone (1310720 samples), so that the dither fault reruns one model run rather than five.
+at tt alone (1376256 samples), so that the dither fault reruns one model run rather than five.
+The three model_limits rows run the model alone on 24 stages at the specification's limits (gain
+3.5 and 4.5, HD2 and HD3 of -44 dBc of both signs, comparator errors of 30 mV alternating or two
+seeded draws of 10 mV sigma, 200 uV of noise) from both starts, and judge the bank in use after
+2^21 samples. There alpha3 lies within 18% of the value that a scan finds best for SNDR.
 amp_hd3_hot_high_r keeps the headroom case of the crossed corners: amp_hd3 with 20 samples at ss
 and ff with high R and C, 85 C and 1.62 V, where it reads -47.6 dBc at worst against -44.
 cal_power and cal_cell_area hold the calibration logic to 200 uW and 50,000 um^2 of cells. The 16
@@ -72,13 +81,19 @@ crossings of the specification's ranges are run outside CI by `make crossed` (de
 "Crossed corners"), and all of them meet the rows at nominal devices, with the gain between 3.69
 and 4.32.
 
-The calibration logic draws 303.1 uW at 10 MHz (OpenSTA's groups: 44.5 uW clock network,
-67.0 uW sequential, 191.6 uW combinational, with 714 flip-flops and 44 clock gates), down from 2,283 uW before
-its bank was written in place and its registers gated. The figure is at the typical Liberty on the
-routed netlist with nominal RC, with each net's activity from a zero-delay Verilator run of the
-routed netlist over samples 524,288 to 589,823 of the record, so glitch power is not counted. The
-datapath that works on every sample takes most of it, and the row stays pending with the records
-of its flow runs (design notes, "Calibration logic power").
+alpha1 takes every sample, alpha3 the samples above 224 LSB12, where the residue's density ends,
+and a quarter of each alpha3 step is taken off alpha1, so that the two loops see the amplifier's
+cube with weights far enough apart to settle within 2^21 samples. Each coefficient has its own
+gears, counted in blocks of 2^17 updates (design notes, "Estimators at the limits").
+
+The calibration logic draws 308.8 uW at 10 MHz (OpenSTA's groups: 37.7 uW clock network,
+54.3 uW sequential, 216.9 uW combinational, with 716 flip-flops and 45 clock gates), down from
+2,283 uW before its bank was written in place and its registers gated. The figure is at the
+typical Liberty on the routed netlist with nominal RC, with each net's activity from a zero-delay
+Verilator run of the routed netlist over samples 2,097,187 to 2,162,722 of the record (the last
+gear), so glitch power is not counted. The datapath that works on every sample takes most of it,
+and the row stays pending at its best figure, 303.1 uW, with the records of its flow runs (design
+notes, "Calibration logic power" and "Calibration logic for the new gears").
 
 The planted faults are caught. Comparator 2 with its threshold taps swapped
 (`tests/faults/comparator_taps_swapped.patch`) fails function_short, and neutralising devices drawn
@@ -86,14 +101,17 @@ to the output on their own side (`tests/faults/neutralisation_same_side.patch`) 
 amplifier's LVS. The dither unit's vcm switches on phi2 instead of phi1
 (`tests/faults/dither_on_vcm_in_phi2.patch`) take the alpha1 loop's signal, so neither start
 settles and convergence_tt fails (4259840 samples at tt in a trial run, SNDR 17 dB). The
-alpha2/alpha3 gate one bit too low in the RTL (`tests/faults/cal_gate_one_bit_low.patch`) fails
+alpha2 gate one bit too low in the RTL (`tests/faults/cal_gate_one_bit_low.patch`) fails
 cal_bit_true. The noise figure is an estimate from .noise in each phase. Its kT/C part is 92 to
 139 uV and its amplifier part 157 to 201 uV, which includes the input pair's flicker noise down to
 1 kHz.
 
-The largest CPU items of that run were the calibration flow with its power run (20.3 CPU-min), the comparator row's 150 searches (19.7), the stage ramp at five corners (13.2), the model bench at five corners (4.5) and model_match (3.0), with the decks' times read from their run folders. The stage benches run at reltol 1e-3 and the
-comparator search starts with a doubling reach; each was compared with the old method at its worst
-corner (design notes, "CI time").
+The largest CPU items of that run were the calibration flow with its power run (38.2 CPU-min, of
+which detailed routing 21.1), the comparator row's 150 searches (32.6), the stage ramp at five
+corners (31.9), the model bench at five corners (7.9) and model_match (6.5), with the decks' times
+read from their run folders. model_limits took 1.2 CPU-min and cal_rtl, now in Verilator, 0.7. The
+stage benches run at reltol 1e-3 and the comparator search starts with a doubling reach; each was
+compared with the old method at its worst corner (design notes, "CI time").
 
 The datasheet with ports, timing, the calibration logic, the results by corner and the curves is
 `doc/datasheet.md`. The design notes are in `doc/design_notes.md` and the review of the plan in
@@ -122,9 +140,9 @@ about 16 minutes with two simulations at a time, written into the design notes).
 | ngspice 45 | every simulation, one thread a run |
 | SKY130A under `PDK_ROOT` | nfet_01v8, pfet_01v8 and their low-threshold versions, res_high_po, cap_mim_m3_1 |
 | Python 3.11 | post scripts and measurements (numpy), the model (numba, run without a cache), tests (pytest), plots (matplotlib) |
-| Icarus Verilog 13 | the calibration logic's self-checking bench and reset test |
+| Icarus Verilog 13 | the calibration logic's reset test, which needs X |
 | yosys with read_slang, OpenROAD, OpenROAD-flow-scripts under `FLOW_HOME` | the calibration logic through the stock sky130hd flow |
-| Verilator 5 and a C++ compiler | the routed logic's gate-level run that gives the power measurement its activity |
+| Verilator 5 and a C++ compiler | the calibration logic's self-checking bench on the record, and the routed logic's gate-level run that gives the power measurement its activity |
 | KLayout Python module | `layout/gmr_amp.py`, run by the interpreter in `PYTHON_EXE` |
 | Magic, Netgen, KLayout DRC | run by `signoff` for the drawn amplifier's DRC, LVS and extraction |
 
@@ -137,7 +155,7 @@ about 16 minutes with two simulations at a time, written into the design notes).
 | benches | ngspice decks, their post scripts, the comparator search, the model bench and its block runs, model_match, the crossed-corner runner, `measure/` (the measurements) and the generated dither stimulus |
 | model | the bit-true model: word widths (`formats.py`), stage and back end, calibration, record writer |
 | rtl | the calibration logic, `nempipe_cal.sv` |
-| tb | its Icarus benches and their command scripts |
+| tb | its benches and their command scripts |
 | flow | the OpenROAD flow configuration, constraints and slack script |
 | layout | the amplifier core as a klayout.db script |
 | signoff | the two configurations (the stage, kind models, and the drawn amplifier, kind analog), the locked limits and the pending list |

@@ -121,38 +121,45 @@ no estimation.
 | residue peak (V) | 0.383 | 0.391 | 0.355 | 0.396 | 0.362 | extracted amplifier |
 | input-referred noise (uV rms) | 209.8 | 182.0 | 232.8 | 190.1 | 244.5 | .noise estimate, extracted amplifier |
 | SNDR before calibration (dB) | 53.0 | 46.1 | 42.6 | 43.8 | 45.3 | model |
-| SNDR after calibration (dB) | 62.74 | 62.47 | 61.06 | 62.39 | 62.06 | model, worse start |
-| convergence (samples) | 1310720 | 1179648 | 1507328 | 1048576 | 1245184 | model, worse start |
-| INL at 10 bits (LSB) | 0.42 | 0.45 | 0.56 | 0.53 | 0.37 | model |
-| DNL at 10 bits (LSB) | 0.35 | 0.30 | 0.29 | 0.29 | 0.30 | model |
+| SNDR after calibration (dB) | 64.76 | 65.60 | 63.97 | 65.41 | 63.69 | model, worse start |
+| convergence (samples) | 1376256 | 1310720 | 1507328 | 1310720 | 1245184 | model, worse start |
+| INL at 10 bits (LSB) | 0.25 | 0.36 | 0.23 | 0.30 | 0.30 | model |
+| DNL at 10 bits (LSB) | 0.25 | 0.36 | 0.30 | 0.30 | 0.33 | model |
+
+At the specification's limits the model_limits bench runs the model alone on 24 stages (gain 3.5
+and 4.5, HD2 and HD3 of -44 dBc of both signs, comparator errors of 30 mV alternating or two seeded
+draws of 10 mV sigma, 200 uV of noise) from both starts. After 2^21 samples the worst SNDR is
+62.78 dB (the best coefficients of that stage give 62.93 dB), the worst INL 0.63 LSB, and every
+run converges by 1,835,008 samples. alpha3 is then within 18% of the value that a scan finds best
+for SNDR.
 
 The model takes a1 to a3 from the amplifier's static sweep, beta, the eight DAC levels and the
 dither from 16 held levels of the stage (`benches/stage_weights.sp`), the seven trips from the
 comparator search with 30 mV added in alternate directions, and the noise from the .noise bench.
 At tt the stage model's residue is within 0.235 mV rms of the transistors over the 128-sample ramp
-(model_match). Both starts converge from 4/3.5 in 458752 samples at every corner; the start from
-4/4.5 is the later one.
+(model_match).
 
 Analog power is 221.8 uW at tt (digital 12.1 uW), and the amplifier's HD2 and HD3 are at most
 -64.6 and -53.4 dBc over 20 mismatch samples at each corner. The calibration logic routes with no
-violation in the stock sky130hd flow and meets setup by 33.34 ns and hold by 0.098 ns over the slow and fast
-corners with a 5% derate.
+violation in the stock sky130hd flow and meets setup by 24.86 ns and hold by 0.098 ns over the slow
+and fast corners with a 5% derate. It matches the model on every word of a record of 2,105,379
+samples that crosses every change of gear.
 
 | calibration logic, routed | value |
 |---|---|
-| power at 10 MHz | 303.1 uW: 44.5 clock network, 67.0 sequential, 191.6 combinational (OpenSTA's groups) |
-| cells, standard-cell area | 5,369 cells, 47,566 um^2 without fill and decap cells |
-| flip-flops, clock gates | 714, 44 (sky130_fd_sc_hd__dlclkp_1) |
-| core | 107,203 um^2 at 40% utilisation |
+| power at 10 MHz | 308.8 uW: 37.7 clock network, 54.3 sequential, 216.9 combinational (OpenSTA's groups) |
+| cells, standard-cell area | 5,690 cells, 49,864 um^2 without fill and decap cells |
+| flip-flops, clock gates | 716, 45 (sky130_fd_sc_hd__dlclkp_1) |
+| core | 112,499 um^2 at 40% utilisation |
 
 The power is at the typical Liberty with nominal RC, from the routed netlist, with each net's
-activity from a zero-delay gate-level run over 2^16 samples in the last gear (samples 524,288 to
-589,823 of the model's record). Glitch power is not counted. It is above the 200 uW that the logic
+activity from a zero-delay gate-level run over 2^16 samples in the last gear (samples 2,097,187 to
+2,162,722 of the model's record). Glitch power is not counted. It is above the 200 uW that the logic
 is held to, and that row stands in `signoff/pending`.
 
-The checks behind these figures take 70.4 CPU-minutes and 15.8 minutes of wall time on 8 cores
-(`make check` in the clean-clone run), which is about 35 minutes of wall time on 2 cores if the
-CPU time stays the same.
+The checks behind these figures took 130.5 CPU-minutes and 29.5 minutes of wall time on 8 cores
+(`make check` in the clean-clone run), on a machine that ran the unchanged analog benches 1.7 to
+2.4 times slower than the earlier run of 70.4 CPU-minutes.
 
 ## Curves
 
