@@ -27,9 +27,10 @@ judges SNDR, convergence and INL, and writes the record that the logic must matc
 
 From one `.ci/run` on a clean clone of the sources as committed here (`make check`: `signoff run`
 on `signoff/gmr_amp.toml` and `signoff/nempipe.toml` side by side, ngspice 45, SKY130A, 8 cores).
-`make check` took 130.5 CPU-minutes and 29.5 minutes of wall time, as `.ci/run` prints it, on a
-machine that ran the unchanged analog benches 1.7 to 2.4 times slower than the run that read 70.4
-CPU-minutes before this estimator (design notes, "Clean-clone runs").
+`make check` took 130.5 CPU-minutes and 29.5 minutes of wall time, as `.ci/run` prints it. The
+machine was about twice as slow as in the earlier run that read 70.4 CPU-minutes: the sources before
+the estimators at the limits read 138.9 CPU-minutes and 27.4 minutes on it in the same hour (design
+notes, "Clean-clone runs").
 gmr_amp ended SIGNOFF PASS in 17 s. nempipe ended SIGNOFF OPEN in 28 min 0 s, because the
 calibration logic's power row (cal_power) is missed and stands in `signoff/pending` with its best
 figure. Every other row of both configurations is met. The amplifier (gmr_amp) is simulated from

@@ -158,8 +158,9 @@ activity from a zero-delay gate-level run over 2^16 samples in the last gear (sa
 is held to, and that row stands in `signoff/pending`.
 
 The checks behind these figures took 130.5 CPU-minutes and 29.5 minutes of wall time on 8 cores
-(`make check` in the clean-clone run), on a machine that ran the unchanged analog benches 1.7 to
-2.4 times slower than the earlier run of 70.4 CPU-minutes.
+(`make check` in the clean-clone run). The sources before the estimators at the limits took 138.9
+CPU-minutes and 27.4 minutes on the same machine in the same hour, against 70.4 and 15.8 in an
+earlier run on a faster one.
 
 ## Curves
 

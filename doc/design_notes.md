@@ -1050,3 +1050,26 @@ command benches' own cpu_s and the decks' times read from the times of their run
 
 Every figure of the three runs but the calibration logic's was the same to the printed digit, and
 the second and third agree on every figure.
+
+Two later runs, back to back on the same 8 cores and each with the machine to itself, compared the
+estimators at the limits with the sources before them (commit d08755b). The machine ran about twice
+as slowly as in the runs above: stage_ramp at tt alone took 306 CPU-s against about 158.
+
+| item | commit d08755b | estimators at the limits |
+|---|---|---|
+| make check | 138.9 CPU-min, 27.4 min | 130.5 CPU-min, 29.5 min |
+| nempipe configuration | 26 min 20 s | 28 min 0 s |
+| cal_flow, with the gate-level power run | 30.9 | 38.2 |
+| comp_trip (comp_error), 150 searches | 39.8 | 32.6 |
+| stage_ramp, 5 corners | 34.6 | 31.9 |
+| model, 5 corners | 9.6 | 7.9 |
+| model_match | 7.7 | 6.5 |
+| cal_rtl | about 3 in Icarus | 0.7 in Verilator |
+| model_limits | | 1.2 |
+
+The flow grew by 7.3 CPU-min with the larger logic (5,690 cells against 5,369) and its longer
+gate-level run (2,162,723 samples against 589,824). cal_rtl and the gate fault's rerun of it save
+about 4.6 in Verilator. The unchanged analog items moved by up to 20% between the two runs, so
+the CPU budget is judged on runs of the same hour. Against the 120 CPU-minutes that CI is held to,
+both runs are over on this machine, and the change itself takes 8.4 CPU-min less than the sources
+before it.
