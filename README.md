@@ -27,11 +27,11 @@ judges SNDR, convergence and INL, and writes the record that the logic must matc
 
 From one `.ci/run` on a clean clone of the sources as committed here (`make check`: `signoff run`
 on `signoff/gmr_amp.toml` and `signoff/nempipe.toml` side by side, ngspice 45, SKY130A, 8 cores).
-`make check` took 130.5 CPU-minutes and 29.5 minutes of wall time, as `.ci/run` prints it. The
+`make check` took 135.7 CPU-minutes and 30.3 minutes of wall time, as `.ci/run` prints it. The
 machine was about twice as slow as in the earlier run that read 70.4 CPU-minutes: the sources before
-the estimators at the limits read 138.9 CPU-minutes and 27.4 minutes on it in the same hour (design
-notes, "Clean-clone runs").
-gmr_amp ended SIGNOFF PASS in 17 s. nempipe ended SIGNOFF OPEN in 28 min 0 s, because the
+the estimators at the limits read 138.9 CPU-minutes and 27.4 minutes on it in the same evening
+(design notes, "Clean-clone runs").
+gmr_amp ended SIGNOFF PASS in 18 s. nempipe ended SIGNOFF OPEN in 28 min 44 s, because the
 calibration logic's power row (cal_power) is missed and stands in `signoff/pending` with its best
 figure. Every other row of both configurations is met. The amplifier (gmr_amp) is simulated from
 its capacitance-only extraction in every stage and amplifier row. The other four cells are
@@ -107,10 +107,10 @@ cal_bit_true. The noise figure is an estimate from .noise in each phase. Its kT/
 139 uV and its amplifier part 157 to 201 uV, which includes the input pair's flicker noise down to
 1 kHz.
 
-The largest CPU items of that run were the calibration flow with its power run (38.2 CPU-min, of
-which detailed routing 21.1), the comparator row's 150 searches (32.6), the stage ramp at five
-corners (31.9), the model bench at five corners (7.9) and model_match (6.5), with the decks' times
-read from their run folders. model_limits took 1.2 CPU-min and cal_rtl, now in Verilator, 0.7. The
+The largest CPU items of that run were the calibration flow with its power run (35.5 CPU-min, of
+which detailed routing 22.9), the comparator row's 150 searches (36.1), the stage ramp at five
+corners (34.4), the model bench at five corners (8.7) and model_match (6.0), with the decks' times
+read from their run folders. model_limits took 1.3 CPU-min and cal_rtl, now in Verilator, 0.7. The
 stage benches run at reltol 1e-3 and the comparator search starts with a doubling reach; each was
 compared with the old method at its worst corner (design notes, "CI time").
 

@@ -157,9 +157,9 @@ activity from a zero-delay gate-level run over 2^16 samples in the last gear (sa
 2,162,722 of the model's record). Glitch power is not counted. It is above the 200 uW that the logic
 is held to, and that row stands in `signoff/pending`.
 
-The checks behind these figures took 130.5 CPU-minutes and 29.5 minutes of wall time on 8 cores
+The checks behind these figures took 135.7 CPU-minutes and 30.3 minutes of wall time on 8 cores
 (`make check` in the clean-clone run). The sources before the estimators at the limits took 138.9
-CPU-minutes and 27.4 minutes on the same machine in the same hour, against 70.4 and 15.8 in an
+CPU-minutes and 27.4 minutes on the same machine the same evening, against 70.4 and 15.8 in an
 earlier run on a faster one.
 
 ## Curves

@@ -1051,8 +1051,10 @@ command benches' own cpu_s and the decks' times read from the times of their run
 Every figure of the three runs but the calibration logic's was the same to the printed digit, and
 the second and third agree on every figure.
 
-Two later runs, back to back on the same 8 cores and each with the machine to itself, compared the
-estimators at the limits with the sources before them (commit d08755b). The machine ran about twice
+Three later runs, back to back on the same 8 cores and each with the machine to itself, compared
+the estimators at the limits with the sources before them (commit d08755b). The table gives the
+first run of the new sources; the second, on the sources as documented, read 135.7 CPU-min and
+30.3 minutes with every figure the same (comp_trip 36.1, stage_ramp 34.4, cal_flow 35.5 CPU-min). The machine ran about twice
 as slowly as in the runs above: stage_ramp at tt alone took 306 CPU-s against about 158.
 
 | item | commit d08755b | estimators at the limits |
@@ -1071,5 +1073,6 @@ The flow grew by 7.3 CPU-min with the larger logic (5,690 cells against 5,369) a
 gate-level run (2,162,723 samples against 589,824). cal_rtl and the gate fault's rerun of it save
 about 4.6 in Verilator. The unchanged analog items moved by up to 20% between the two runs, so
 the CPU budget is judged on runs of the same hour. Against the 120 CPU-minutes that CI is held to,
-both runs are over on this machine, and the change itself takes 8.4 CPU-min less than the sources
-before it.
+every run is over on this machine, and the change itself takes 3 to 8 CPU-min less than the
+sources before it. The wall time of the second run, 30.3 minutes, is 0.3 over the 30 that CI aims at,
+with the nempipe configuration's 28 min 44 s set by the comparator row and the flow.
