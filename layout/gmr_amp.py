@@ -1,12 +1,12 @@
 import argparse
 import os
 
-from canvas import RES_HEAD, SD, Canvas, picture
+from canvas import RES_HEAD, SD, Canvas, picture, snap
 
 # DEVICE SIZES (um), as in cells/gmr_amp.sp
 PAIR_W, PAIR_L = 12.0, 0.3
-DEGEN_W, DEGEN_L = 2.0, 4.36
-LOAD_W, LOAD_L = 2.0, 49.6
+DEGEN_W, DEGEN_L = 1.0, 4.425     # each half of R_S in two parallel pieces
+LOAD_W, LOAD_L = 1.0, 49.645      # each load in two parallel pieces
 NEUTRAL_W, NEUTRAL_L = 45.0, 0.15
 NEUTRAL_FINGERS = 5
 SWITCH_W, SWITCH_L = 10.0, 0.15
@@ -42,8 +42,8 @@ def build():
     neutral_out = neutral_x + finger_w + 0.5 + 0.5        # outer edge of its substrate tap
     tail_count = 2 * TAIL_UNITS + 2
     tail_width = tail_count * (TAIL_L + SD) + SD
-    half = max(LOAD_L / 2 + RES_HEAD + 1.5, neutral_out + 1.0, CASCODE_W / 2 + 2.0, tail_width / 2 + 2.0,
-               SWITCH_W + 2.5)
+    half = snap(max(LOAD_L / 2 + RES_HEAD + 1.5, neutral_out + 1.0, CASCODE_W / 2 + 2.0, tail_width / 2 + 2.0,
+               SWITCH_W + 2.5))
     edge_left, edge_right = -half + 0.5, half - 0.5       # phi2d down the left, vss strap on the right
     assert TAIL_UNITS % 2 == 0, "tail units pair up on shared drains"
 
@@ -124,16 +124,16 @@ def build():
         cv.via("met1", "met3", x, phi2d_y)
 
     # DEGENERATION
-    # dummy, a, b, dummy; the lower ends of a and b meet at sm
+    # d a b b a d, so a linear gradient cancels between the halves; every lower end meets at sm
     res_pitch = DEGEN_W + RES_GAP
     yd = y_sw + 2 * SD + SWITCH_L + 0.8 + 0.2 + RES_HEAD
-    degen = [cv.resistor((k - 1.5) * res_pitch, yd, DEGEN_W, DEGEN_L) for k in range(4)]
-    cv.res_implants(-1.5 * res_pitch - DEGEN_W / 2, yd - RES_HEAD, 1.5 * res_pitch + DEGEN_W / 2,
+    degen = [cv.resistor((k - 2.5) * res_pitch, yd, DEGEN_W, DEGEN_L) for k in range(6)]
+    cv.res_implants(-2.5 * res_pitch - DEGEN_W / 2, yd - RES_HEAD, 2.5 * res_pitch + DEGEN_W / 2,
                     yd + DEGEN_L + RES_HEAD)
-    cv.wire("met1", degen[1][0][0], degen[1][0][1], degen[2][0][0], degen[2][0][1], 1.0)
-    for k in (0, 3):
+    cv.wire("met1", degen[1][0][0], degen[1][0][1], degen[4][0][0], degen[4][0][1], 1.0)
+    for k in (0, 5):
         (x, y_low), (_, y_high) = degen[k]
-        outer = x + (DEGEN_W / 2 - 0.17) * (1 if k == 3 else -1)
+        outer = x + (DEGEN_W / 2 - 0.17) * (1 if k == 5 else -1)
         cv.wire("met1", outer, y_low, outer, y_high, 0.3)
     degen_top = yd + DEGEN_L + RES_HEAD
 
@@ -178,7 +178,7 @@ def build():
         cv.tap(x0, ring_y0 + 0.5, x0 + 0.5, ring_y1 - 0.5, metal=False)
         cv.strap(x0, ring_y0 + 0.5, x0 + 0.5, y1 + PAIR_W + 0.4)
         cv.strap(x0, y2 - 0.4, x0 + 0.5, ring_y1 - 0.5)
-    for k in (0, 3):
+    for k in (0, 5):
         x = degen[k][1][0]
         cv.box("li", x - DEGEN_W / 2, degen[k][1][1], x + DEGEN_W / 2, ring_y0 + 0.25)
 
@@ -234,16 +234,18 @@ def build():
         cv.tap(x0, fy - 0.5, x1, fy + extent + 0.5)
 
     # trunks: sources down to the switches and the degeneration, outputs up to the loads
-    sp_y = degen[1][1][1]
-    for sign, source, resistor in ((-1, "sp", 1), (1, "sn", 2)):
+    # The upper contacts take sp high and sn low, so that each met2 bar passes the other side's pieces.
+    top_y = degen[1][1][1]
+    for sign, source, pieces, y in ((-1, "sp", (1, 4), top_y + 0.5), (1, "sn", (3, 2), top_y - 0.5)):
         x = trunk_x[source]
         land = sign * min(abs(x), middle / 2 + SWITCH_W - 0.3)
         cv.wire("met3", x, sw_top, x, max(buses[source]), TRUNK)
         cv.wire("met3", x, sw_top, land, sw_top, TRUNK)
         cv.via("met1", "met3", land, sw_top)
-        cv.via("met1", "met2", degen[resistor][1][0], sp_y)
-        cv.wire("met2", x, sp_y, degen[resistor][1][0], sp_y, 0.5)
-        cv.via("met2", "met3", x, sp_y)
+        for k in pieces:
+            cv.via("met1", "met2", degen[k][1][0], y)
+        cv.wire("met2", x, y, degen[pieces[-1]][1][0], y, 0.5)
+        cv.via("met2", "met3", x, y)
 
     # CLOCK BUFFERS AND RESET
     band_y = ring_y1 + 1.0
@@ -293,45 +295,51 @@ def build():
         cv.via("met2", "met3", trunk_x[net], y)
 
     # LOADS
-    # Laid along x and stacked dummy, a, b, dummy. a has outp at its left end, b has outn at its right end.
+    # Laid along x and stacked d a b b a d. a has outp at its left end, b has outn at its right end.
     lower_tap = ntap_y + 0.5 + 0.3 + 0.8
     cv.tap(-half, lower_tap, half, lower_tap + 0.5)
     cv.via("met1", "met2", edge_right, lower_tap + 0.25)
     y_load = lower_tap + 0.5 + 1.0 + 0.2 + LOAD_W / 2
     load_pitch = LOAD_W + RES_GAP
     ends = []
-    for k in range(4):
+    for k in range(6):
         cv.frame(0.0, y_load + k * load_pitch, turned=True)
         low, high = cv.resistor(0.0, -LOAD_L / 2, LOAD_W, LOAD_L)
         ends.append((cv.at(*high), cv.at(*low)))               # (left, right)
         if k == 0:
-            cv.res_implants(-LOAD_W / 2, -LOAD_L / 2 - RES_HEAD, 3 * load_pitch + LOAD_W / 2,
+            cv.res_implants(-LOAD_W / 2, -LOAD_L / 2 - RES_HEAD, 5 * load_pitch + LOAD_W / 2,
                             LOAD_L / 2 + RES_HEAD)
     cv.frame()
-    upper_tap = y_load + 3 * load_pitch + LOAD_W / 2 + 0.2 + 1.0
+    upper_tap = y_load + 5 * load_pitch + LOAD_W / 2 + 0.2 + 1.0
     cv.tap(-half, upper_tap, half, upper_tap + 0.5)
     cv.via("met1", "met2", edge_right, upper_tap + 0.25)
     rail_y = upper_tap + 0.5 + 0.6
     cv.box("met1", -half, rail_y, half, rail_y + 1.0)
     cv.label("met1", "vdda", 0.0, rail_y + 0.5)
-    for k, tap_y in ((0, lower_tap), (3, upper_tap + 0.5)):
+    for k, tap_y in ((0, lower_tap), (5, upper_tap + 0.5)):
         for x, y in ends[k]:
             cv.box("met1", x - 0.5, tap_y, x + 0.5, y)
 
+    # outputs on met2 at the inner column, vdda at the outer one
     inner, outer = 0.5, 1.5
-    for sign, resistor, net in ((-1, 1, "outp"), (1, 2, "outn")):
-        x, y = ends[resistor][0 if sign < 0 else 1]
-        x_in = sign * (LOAD_L / 2 + inner)
-        cv.via("met1", "met3", x_in, y)
+    for sign, pieces, net in ((-1, (1, 4), "outp"), (1, (2, 3), "outn")):
+        side = 0 if sign < 0 else 1
+        x_in = sign * snap(LOAD_L / 2 + inner)
+        ys = [ends[k][side][1] for k in pieces]
+        for y in ys:
+            cv.via("met1", "met2", x_in, y)
+        cv.wire("met2", x_in, ys[0], x_in, ys[1], 0.5)
+        y = ys[0]
+        cv.via("met2", "met3", x_in, y)
         cv.wire("met3", x_in, y, x_in, lower_tap + 0.25, TRUNK)
         cv.wire("met3", x_in, lower_tap + 0.25, trunk_x[net], lower_tap + 0.25, TRUNK)
         cv.wire("met3", trunk_x[net], lower_tap + 0.25, trunk_x[net], min(buses[net]), TRUNK)
         cv.label("met3", net, trunk_x[net], channel_y)
-    for sign, resistor in ((1, 1), (-1, 2)):
-        x, y = ends[resistor][1 if sign > 0 else 0]
-        x_out = sign * (LOAD_L / 2 + outer)
+    for sign, pieces in ((1, (1, 4)), (-1, (2, 3))):
+        side = 1 if sign > 0 else 0
+        x_out = sign * snap(LOAD_L / 2 + outer)
         cv.wire("met2", x_out, ntap_y + 0.25, x_out, rail_y + 0.5, 0.5)
-        for level in (ntap_y + 0.25, y, rail_y + 0.5):
+        for level in [ntap_y + 0.25, rail_y + 0.5] + [ends[k][side][1] for k in pieces]:
             cv.via("met1", "met2", x_out, level)
 
     # VSS STRAP
