@@ -56,6 +56,15 @@ plots: layout
 	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds --png doc/gmr_amp_layout.png
 	$(PYTHON) doc/plots.py
 
+# Outside CI: start-up after iref appears and after a clock pause, at tt and the two extremes
+.PHONY: startup
+startup: setup layout
+	@mkdir -p build/startup
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/nempipe.toml startup --corner $$corner --out build/startup/$$corner \
+	    > build/startup/$$corner.log 2>&1 & \
+	done; wait; cat build/startup/*.log
+
 # Outside CI: the 16 crossed corners, written into doc/design_notes.md
 .PHONY: crossed
 CROSSED_WORKERS ?= 2

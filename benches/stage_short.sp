@@ -53,11 +53,14 @@ set num_threads=1
 * reltol relaxed from the project's 1e-4, which doubles the CPU time for the same figures
 option reltol=1e-3
 save v(vinp) v(vinn) v(outp) v(outn) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(dith)
++ v(vrefp) v(vrefn) vrefp_src#branch vrefn_src#branch
 tran 1n 1500n 0 2n
 let vin = v(vinp) - v(vinn)
 let residue = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
 set wr_vecnames
 set wr_singlescale
 wrdata stage_short.txt vin residue v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(dith)
++ common v(vrefp) v(vrefn) i(vrefp_src) i(vrefn_src)
 .endc
 .end
