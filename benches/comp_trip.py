@@ -97,6 +97,8 @@ def netlist(header, cells):
         "rsn sn inn 200",
         "cest_dacp inp 0 0.5p $ DAC estimate at the decision instant",
         "cest_dacn inn 0 0.5p $ DAC estimate at the decision instant",
+        "cw_inp inp 0 41f $ wire load estimate, input bus as in the stage top",
+        "cw_inn inn 0 41f $ wire load estimate, input bus as in the stage top",
         "",
         "* STROBE",
         f"vstb stb 0 pwl({strobe()})",
@@ -108,6 +110,7 @@ def netlist(header, cells):
     for k in COMPARATORS:
         lines.append(f"x{k} inp inn tap{k} tap{8 - k} strobe q{k} qb{k} vdda vss comparator")
         lines.append(f"cload{k} q{k} 0 20f")
+        lines.append(f"cw_tap{k} tap{k} 0 6f $ wire load estimate, tap to its comparators as in the stage top")
     return "\n".join(lines + [".end"]) + "\n"
 
 

@@ -18,12 +18,18 @@ xcrefp grp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as signal side
 xcrefn grn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as signal side
 
 * INPUT PAIRS
-* inp and refn share drain xa, inn and refp share xb, so the sign is (inp-inn)-(refp-refn)
-xinp xa gp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for 2 mV sigma Vt
-xinn xb gn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for 2 mV sigma Vt
-xrefp xb grp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as signal pair
-xrefn xa grn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as signal pair
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast tail
+* inp and refn share drain xa, inn and refp share xb, so the sign is (inp-inn)-(refp-refn).
+* Two fingers a device, crossed in two rows so that the four devices share one centroid.
+xinp1 xa gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of 8 um, area for 2 mV sigma Vt
+xinp2 xa gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of 8 um, area for 2 mV sigma Vt
+xinn1 xb gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of 8 um, area for 2 mV sigma Vt
+xinn2 xb gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of 8 um, area for 2 mV sigma Vt
+xrefp1 xb grp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as signal pair
+xrefp2 xb grp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as signal pair
+xrefn1 xa grn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as signal pair
+xrefn2 xa grn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as signal pair
+xtail1 tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of a fast 4 um tail
+xtail2 tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of a fast 4 um tail
 
 * LATCH
 xna outa outb xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for matching
@@ -55,17 +61,5 @@ xsp3 sq2 set vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 xsp4 qb q sq2 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of q side
 xsn3 qb set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of q side
 xsn4 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of q side
-
-* WIRE LOADS
-cw_inp inp vss 3f $ wire load estimate
-cw_inn inn vss 3f $ wire load estimate
-cw_refp refp vss 3f $ wire load estimate
-cw_refn refn vss 3f $ wire load estimate
-cw_xa xa vss 1f $ wire load estimate
-cw_xb xb vss 1f $ wire load estimate
-cw_outa outa vss 1f $ wire load estimate
-cw_outb outb vss 1f $ wire load estimate
-cw_q q vss 2f $ wire load estimate
-cw_qb qb vss 2f $ wire load estimate
 
 .ends

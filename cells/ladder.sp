@@ -24,13 +24,4 @@ xc5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, fast recovery
 xc6 tap6 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, fast recovery
 xc7 tap7 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, fast recovery
 
-* WIRE LOADS
-cw_tap1 tap1 vss 5f $ wire load estimate
-cw_tap2 tap2 vss 5f $ wire load estimate
-cw_tap3 tap3 vss 5f $ wire load estimate
-cw_tap4 tap4 vss 5f $ wire load estimate
-cw_tap5 tap5 vss 5f $ wire load estimate
-cw_tap6 tap6 vss 5f $ wire load estimate
-cw_tap7 tap7 vss 5f $ wire load estimate
-
 .ends

@@ -24,8 +24,18 @@ cw_q4 q4 vss 4f  $ wire load estimate
 cw_q5 q5 vss 4f  $ wire load estimate
 cw_q6 q6 vss 4f  $ wire load estimate
 cw_q7 q7 vss 4f  $ wire load estimate
-cw_vinp vinp vss 20f  $ wire load estimate, input bus to seven comparators and the DAC
-cw_vinn vinn vss 20f  $ wire load estimate
+* The input bus carries the seven comparator inputs' share (3 fF each) that each comparator
+* schematic held before the comparator was drawn; its extraction covers only the wiring inside it.
+cw_vinp vinp vss 41f  $ wire load estimate, input bus to seven comparators and the DAC
+cw_vinn vinn vss 41f  $ wire load estimate
+* Each ladder tap runs to two comparator reference inputs (3 fF each, formerly inside the comparator).
+cw_tap1 tap1 vss 6f  $ wire load estimate, ladder tap to its comparators
+cw_tap2 tap2 vss 6f  $ wire load estimate
+cw_tap3 tap3 vss 6f  $ wire load estimate
+cw_tap4 tap4 vss 6f  $ wire load estimate
+cw_tap5 tap5 vss 6f  $ wire load estimate
+cw_tap6 tap6 vss 6f  $ wire load estimate
+cw_tap7 tap7 vss 6f  $ wire load estimate
 cw_vbn vbn vss 5f  $ wire load estimate, bias lines to the amplifier
 cw_vbc vbc vss 5f  $ wire load estimate
 .ends nempipe_stage
