@@ -1076,3 +1076,40 @@ the CPU budget is judged on runs of the same hour. Against the 120 CPU-minutes t
 every run is over on this machine, and the change itself takes 3 to 8 CPU-min less than the
 sources before it. The wall time of the second run, 30.3 minutes, is 0.3 over the 30 that CI aims at,
 with the nempipe configuration's 28 min 44 s set by the comparator row and the flow.
+
+## Comparator and ladder layout
+
+`layout/comparator.py` draws the comparator in 25.9 x 35.0 um (904 um^2). Each input device is two
+fingers of 4 um, in two rows crossed so that inp, inn, refp and refn share one centroid, with a
+dummy finger at each row end. The drains xa and xb leave each row on opposite sides and meet at
+mirrored trunks, so both nets have the same wire length and vias. The latch, reset devices and
+output buffers are mirror images about the axis, and the two cross-coupling lines differ only in
+height. The four RC networks sit in two mirrored columns beside the core, resistor below and MIM
+capacitor above, and the SR latch is on top. `layout/ladder.py` draws the ladder in 33.1 x 46.9 um
+(1,551 um^2): ten segments in one row with the end dummies tied to vss, odd taps to a row of
+capacitors above and even taps to a row below.
+
+These failures were met on the way to clean runs of both configurations:
+
+- **LVS refused the ladder schematic.** Its ideal cw_* capacitors cannot be drawn. The wire loads
+  inside both blocks were removed, and the wires between blocks stay as estimates in the stage top
+  and in comp_trip (input bus 41 fF a side, 6 fF a tap).
+- **psdm.1 at the reset PMOS.** The reset pair's p+ implant ended 0.02 um from the latch PMOS
+  implant. One psdm box now covers both.
+- **li.5 at the strobe contacts on the reset poly bar.** The li pad enclosed the contact on one
+  side only. It now reaches 0.08 um past the contact on the other side.
+- **LVS counted one nfet too many.** The pair's dummy fingers had their gates on vss and source and
+  drain on the tail, which LVS keeps as a device. Their gates now go to the tail through the
+  source lines in the channel, so the dummies are shorted and dropped.
+- **li.3 and m1.2 at the dummy gate contacts.** A stock via stack put a 0.34 um li pad 0.1 um from
+  the diffusion's li and its met1 pad 0.12 um from the lowest gate track. The contact is drawn
+  with a minimum li pad, and the gate tracks sit on a 0.5 um pitch 0.2 um higher.
+
+The extraction moves the trip points. comp_trip reads 3.75, 5.25 and 4.25 mV at tt, ss_cold and
+ff_hot extracted against 0.25, 2.75 and 2.25 mV on the schematic, and the error follows the
+threshold (at tt from -3.75 mV at comparator 1 to -0.25 mV at comparator 6). Runs at tt on edited
+copies of the extracted netlist place it in the coupling capacitors inside the comparator. With
+the devices alone the error is 0.75 mV, with only the capacitors to vss 1.75 mV, and without the
+couplings to outa, outb and the SR latch nodes the slope changes sign. Balancing xa and xb or the
+four gate nets by added capacitors, or removing the couplings of the gate nets, moved it by 1 mV
+at most. The cause is not found, and the figures are within the 30 mV limit.
