@@ -9,7 +9,9 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "lvtn": (125, 44), "via4": (71, 44), "met5": (72, 20),
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
+    "met5_label": (72, 5),
 }
 METALS = ["li", "met1", "met2", "met3", "met4"]
 CUTS = {  # layer below: cut, size, enclosure below, enclosure above
