@@ -1,8 +1,6 @@
 import argparse
 import os
 
-import klayout.db as db
-
 from canvas import ENDCAP, SD, Canvas, picture
 
 # UNITS (um), as in cells/cdac.sp
@@ -11,10 +9,10 @@ PLATE = 0.14                     # met3 bottom plate around the capm
 FOOT = 0.55                      # bottom plate below the capm, room for via2 at 0.25 from it
 PITCH_X = UNIT + 2 * PLATE + 1.2
 PITCH_Y = UNIT + PLATE + FOOT + 1.2
-COLUMNS, ROWS = 11, 6            # active units; one ring of dummies around them
-SLOTS = (-0.9, 0.0, 0.9)         # bottom-plate lines under a column
-GAP_BUS = 0.6                    # met4 top-plate bus in each gap between columns
-SHIELD = 0.8                     # met2 under it
+COLUMNS, ROWS = 12, 6            # 66 units and six inner dummies; one ring of dummies around them
+SLOTS = (-1.1, -0.6, 0.6, 1.1)   # bottom-plate lines under a column, the last for inner dummies
+TOP_BUS = 0.4                    # met4 top-plate bus along the middle of each column
+SHIELD = 0.6                     # met2 under it
 
 # SWITCH SIZES (um): (n width, p width, low threshold)
 INPUT_TG = (2.0, 4.0, True)
@@ -34,39 +32,34 @@ GAP = 0.35                       # diffusion gap between columns
 FIRST = 0.8                      # first contact column from a slice edge
 BUS = 0.7                        # bottom-plate channel pitch
 
-# Units by quad: quad (i, j) holds rows i and 5 - i of columns j and 10 - j. Quads alternate
-# sides like a checkerboard, and the centre column's four units go to the side with fewer.
-GROUP_QUADS = {1: ((0, 0), (0, 1)), 2: ((0, 2), (0, 3)), 3: ((0, 4), "centre"), 4: ((1, 1), (1, 0)),
-               5: ((1, 3), (1, 2)), 6: ((2, 0), (2, 1)), 7: ((2, 2), (2, 3)), 8: ((2, 4), (1, 4))}
+# Each column belongs to one side, in pairs: n pp nn pp nn pp n. Quad (i, j) holds rows i and 5 - i
+# of columns j and 11 - j; a group takes one quad on each side in neighbouring column pairs.
+SIDES = "nppnnppnnppn"
+GROUP_QUADS = {1: (0, 1, 0), 2: (1, 1, 0), 3: (2, 1, 0), 4: (0, 2, 3), 5: (1, 2, 3), 6: (2, 2, 3),
+               7: (0, 5, 4), 8: (1, 5, 4)}     # group: (row pair, p column pair, n column pair)
+DITHER = {(2, 6): ("p", "bdp"), (3, 4): ("n", "bdn")}   # in the last quads, with three dummies each
 SLICES = ["g1", "g2", "g3", "g4", "g8", "gd", "g5", "g6", "g7"]
 
 
 def units():
     """(row, column) -> (side, bottom-plate net) for every active unit."""
-    placed = {}
-    for group, quads in GROUP_QUADS.items():
-        for side, quad in zip("pn", quads):
-            net = f"b{group}{side}"
-            if quad == "centre":
-                cells = [(0, 5), (5, 5), (1, 5), (4, 5)]
-            else:
-                i, j = quad
-                cells = [(i, j), (5 - i, j), (i, 10 - j), (5 - i, 10 - j)]
-            for cell in cells:
-                assert cell not in placed
-                placed[cell] = (side, net)
-    placed[(2, 5)] = ("p", "bdp")
-    placed[(3, 5)] = ("n", "bdn")
-    assert len(placed) == COLUMNS * ROWS
+    placed = dict(DITHER)
+    for group, (i, j_p, j_n) in GROUP_QUADS.items():
+        for side, j in (("p", j_p), ("n", j_n)):
+            for cell in ((i, j), (5 - i, j), (i, 11 - j), (5 - i, 11 - j)):
+                assert cell not in placed and SIDES[cell[1]] == side
+                placed[cell] = (side, f"b{group}{side}")
+    assert len(placed) == 66
+    for net in {net for _, net in placed.values()} - {"bdp", "bdn"}:
+        cells = [cell for cell, (_, name) in placed.items() if name == net]
+        assert sum(row for row, _ in cells) / len(cells) == (ROWS - 1) / 2, net
+        assert sum(column for _, column in cells) / len(cells) == (COLUMNS - 1) / 2, net
     return placed
 
 
-def slot(row, column):
-    """Which of the three lines under a column serves a unit: one per row pair, and in the centre column
-    the two dither units take their own."""
-    if column == 5:
-        return {0: 0, 5: 0, 1: 0, 4: 0, 2: 1, 3: 2}[row]
-    return min(row, 5 - row)
+def slot(row, column, dummy=False):
+    """Which line under a column serves a unit: one per row pair, and one more for the inner dummies."""
+    return 3 if dummy else min(row, 5 - row)
 
 
 # DEVICES
@@ -124,8 +117,8 @@ class Strip:
         self.height = self.well_rail + 0.5
         self.tracks = {}
 
-    def enter(self, x=0.0):
-        self.cv.frame(x, self.y0, mirrored=self.mirrored)
+    def enter(self):
+        self.cv.frame(0.0, self.y0, mirrored=self.mirrored)
 
     def y(self, local):
         return self.y0 - local if self.mirrored else self.y0 + local
@@ -256,7 +249,18 @@ def jumper(cv, x, stops):
         land(cv, "via2", x, y)
         ys.append(y)
     cv.box("met3", x - 0.15, min(ys), x + 0.15, max(ys))
-    return ys
+
+
+def unit(cv, x, y, dummy=False):
+    """One MIM unit with its capm's lower-left corner at (x, y). An active unit is contacted under the
+    column bus in its middle. A dummy is contacted near its left edge and tied down to its own bottom
+    plate beside the capm, clear of the bus."""
+    cv.box("capm", x, y, x + UNIT, y + UNIT)
+    xc, yc = (x + 0.24, y + UNIT - 0.54) if dummy else (x + UNIT / 2, y + UNIT / 2)
+    cv.cuts("via3", xc - 0.1, yc - 0.3, xc + 0.1, yc + 0.3, 0.2, 0.2)
+    if dummy:
+        cv.box("met4", xc - 0.165, y - 0.52, xc + 0.165, yc + 0.365)
+        cv.box("via3", xc - 0.1, y - 0.45, xc + 0.1, y - 0.25)
 
 
 def via2_cut(cv, x, y):
@@ -298,7 +302,7 @@ def group_slice(x0, sel, tg, name, sizes, input_nets, gate_input):
     xs = pair_xs(x0 + FIRST, lvt)
     tg.tg(xs, [input_nets[0], bp], gate_input[0], gate_input[1], wn, wp, lvt)
     wn, wp, lvt = sizes[1]
-    for nets, gate_n, gate_p in (([("vrefp"), bp], hi, hib), ([bp, "vrefn"], lo, lob),
+    for nets, gate_n, gate_p in ((["vrefp", bp], hi, hib), ([bp, "vrefn"], lo, lob),
                                  (["vrefp", bn], lo, lob), ([bn, "vrefn"], hi, hib)):
         xs = pair_xs(next_x(xs), lvt)
         tg.tg(xs, nets, gate_n, gate_p, wn, wp, lvt)
@@ -320,9 +324,8 @@ def build():
     tg_m = {"vinp": 0, "vinn": 1, "vrefp": 2, "vrefn": 3, "vcm": 4, "bp": 5, "bn": 6}
     tg_b = {"ph1b": 0, "ph2b": 1, "hib": 2, "lob": 3}
     sel = Strip(cv, "sel", 0.0, len(sel_a), len(sel_m), 0, DRIVER[0], DRIVER[1])
-    tg_height = Strip(cv, "probe", 0.0, len(tg_a), len(tg_m), len(tg_b), 2.0, 4.0).height
-    tg = Strip(cv, "tg", sel.well_rail + tg_height, len(tg_a), len(tg_m), len(tg_b), 2.0, 4.0, mirrored=True)
-    assert abs(tg.y(tg.well_rail + 0.5) - sel.well_rail) < 1e-6
+    tg = Strip(cv, "tg", 0.0, len(tg_a), len(tg_m), len(tg_b), INPUT_TG[0], INPUT_TG[1], mirrored=True)
+    tg.y0 = sel.well_rail + tg.height
 
     widths = {"g8": 8.6}
     x_of = {}
@@ -393,28 +396,28 @@ def build():
     def Y(r):
         return y_bottom + (r + 1) * PITCH_Y
 
-    def gap_x(g):
-        return X(g - 1) + UNIT + PLATE + 0.6
+    def middle_x(c):
+        return X(c) + UNIT / 2
 
     column_lines = {}                 # (column, slot) -> (net, top y)
-    for (row, column), (side, net) in placed.items():
-        x, y = X(column), Y(row)
-        cv.box("met3", x - PLATE, y - FOOT, x + UNIT + PLATE, y + UNIT + PLATE)
-        cv.mim(x, y, UNIT, UNIT)
-        line_x = x + UNIT / 2 + SLOTS[slot(row, column)]
-        via2_cut(cv, line_x, y - 0.35)
-        key = (column, slot(row, column))
-        top = max(column_lines.get(key, (net, y))[1], y)
-        assert column_lines.get(key, (net,))[0] == net
-        column_lines[key] = (net, top)
-        # top plate to the gap on its side: p gaps are the even ones
-        left = (column % 2 == 0) == (side == "p")
-        target = gap_x(column) if left else gap_x(column + 1)
-        cv.box("met4", min(target, x + UNIT / 2), y + UNIT / 2 - 0.4, max(target, x + UNIT / 2), y + UNIT / 2 + 0.4)
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            side, net = placed.get((row, column), (None, "vss"))
+            x, y = X(column), Y(row)
+            cv.box("met3", x - PLATE, y - FOOT, x + UNIT + PLATE, y + UNIT + PLATE)
+            unit(cv, x, y, dummy=side is None)
+            index = slot(row, column, dummy=side is None)
+            via2_cut(cv, middle_x(column) + SLOTS[index], y - 0.35)
+            net_top = column_lines.get((column, index), (net, y))
+            assert net_top[0] == net
+            column_lines[(column, index)] = (net, max(net_top[1], y))
 
-    # dummies: one met3 ring as their bottom plate, top plates tied down to it outside the capm
-    ring_x0, ring_x1 = X(-1) - PLATE, X(COLUMNS) + UNIT + PLATE
-    ring_y0, ring_y1 = Y(-1) - FOOT, Y(ROWS) + UNIT + PLATE
+    # dummies around: one met3 ring as their bottom plate
+    ring_x0 = X(-1) - PLATE
+    ring_y0 = Y(-1) - FOOT
+    y_topp = Y(ROWS) + UNIT / 2
+    y_topn = y_topp + 3.2
+    ring_y1 = Y(ROWS) + UNIT + PLATE
     strap_x = {"vss": (-2.5, row_width + 2.5), "ph1e": (-3.6, row_width + 3.6), "ph1eb": (-4.5, row_width + 4.5),
                "vddd": (-5.6, row_width + 5.6)}
     for y0, y1 in ((ring_y0, Y(-1) + UNIT + PLATE), (Y(ROWS) - FOOT, ring_y1)):
@@ -423,33 +426,39 @@ def build():
         cv.box("met3", x0_, ring_y0, x0_ + UNIT + 2 * PLATE, ring_y1)
     for row in range(-1, ROWS + 1):
         for column in range(-1, COLUMNS + 1):
-            if (row, column) in placed:
-                continue
-            x, y = X(column), Y(row)
-            cv.mim(x, y, UNIT, UNIT)
-            cv.box("met4", x + UNIT / 2 - 0.3, y - 0.52, x + UNIT / 2 + 0.3, y + 0.5)
-            cv.box("via3", x + UNIT / 2 - 0.1, y - 0.45, x + UNIT / 2 + 0.1, y - 0.25)
+            if row in (-1, ROWS) or column in (-1, COLUMNS):
+                unit(cv, X(column), Y(row), dummy=True)
 
     # TOP-PLATE BUSES
-    # One met4 bus in every gap, topp in the even gaps and topn in the odd ones, each over a grounded
-    # met2 shield, up to two met5 collectors above the array.
-    y_topp = ring_y1 + 1.8
-    y_topn = y_topp + 3.2
-    bus_top = y_topn + 0.59
-    for g in range(COLUMNS + 1):
-        x = gap_x(g)
-        cv.box("met4", x - GAP_BUS / 2, Y(0) - FOOT, x + GAP_BUS / 2, bus_top)
-        y = y_topp if g % 2 == 0 else y_topn
-        cv.box("met4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
-        cv.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-        cv.box("met2", x - SHIELD / 2, Y(-1) - 0.5, x + SHIELD / 2, bus_top)
-        for y in (Y(-1) - 0.35, Y(ROWS) + UNIT / 2):
+    # A met4 bus along the middle of each column, over its own units and over a grounded met2
+    # shield, up to a met5 collector over the top dummies: topp at the row's middle, topn above.
+    # Only the n buses cross the other collector.
+    for column in range(COLUMNS):
+        x = middle_x(column)
+        top = y_topp if SIDES[column] == "p" else y_topn
+        cv.box("met4", x - TOP_BUS / 2, Y(0) - FOOT, x + TOP_BUS / 2, top + 0.59)
+        cv.box("met4", x - 0.59, top - 0.59, x + 0.59, top + 0.59)
+        cv.box("via4", x - 0.4, top - 0.4, x + 0.4, top + 0.4)
+        cv.box("met2", x - SHIELD / 2, Y(-1) - 0.5, x + SHIELD / 2, Y(ROWS) - 0.2)
+        for y in (Y(-1) - 0.35, Y(ROWS) - 0.35):
             via2_cut(cv, x, y)
-    cv.box("met5", gap_x(0) - 0.8, y_topp - 0.8, gap_x(COLUMNS - 1) + 0.8, y_topp + 0.8)
-    cv.box("met5", gap_x(1) - 0.8, y_topn - 0.8, gap_x(COLUMNS) + 0.8, y_topn + 0.8)
-    middle = (gap_x(0) + gap_x(COLUMNS)) / 2
-    cv.label("met5", "topp", middle, y_topp)
-    cv.label("met5", "topn", middle, y_topn)
+    drop_x = (middle_x(-1), middle_x(COLUMNS))
+    p_columns = [c for c in range(COLUMNS) if SIDES[c] == "p"]
+    n_columns = [c for c in range(COLUMNS) if SIDES[c] == "n"]
+    cv.box("met5", drop_x[0] - 0.8, y_topp - 0.8, middle_x(p_columns[-1]) + 0.8, y_topp + 0.8)
+    cv.box("met5", middle_x(n_columns[0]) - 0.8, y_topn - 0.8, drop_x[1] + 0.8, y_topn + 0.8)
+    centre = (X(-1) + X(COLUMNS) + UNIT) / 2
+    cv.label("met5", "topp", centre, y_topp)
+    cv.label("met5", "topn", centre, y_topn)
+
+    # inner dummies: their own lines to the vss ring
+    for (column, index), (net, top) in list(column_lines.items()):
+        if net == "vss":
+            x = middle_x(column) + SLOTS[index]
+            cv.box("met2", x - 0.15, Y(-1) - 0.535, x + 0.15, top - 0.35 + 0.185)
+            via2_cut(cv, x, Y(-1) - 0.35)
+            del column_lines[(column, index)]
+    bus_top = y_topn + 0.59
 
     # BOTTOM-PLATE CHANNEL
     # met3 buses across, met2 lines down from the columns and up from the slices.
@@ -457,11 +466,11 @@ def build():
     bus_y = {net: channel_top - BUS * k for k, net in enumerate(nets)}
     bus_xs = {net: [] for net in nets}
     for (column, index), (net, top) in column_lines.items():
-        x = X(column) + UNIT / 2 + SLOTS[index]
+        x = middle_x(column) + SLOTS[index]
         cv.box("met2", x - 0.15, bus_y[net] - 0.185, x + 0.15, top - 0.35 + 0.185)
         via2_cut(cv, x, bus_y[net])
         bus_xs[net].append(x)
-    taken = [X(column) + UNIT / 2 + offset for column in range(COLUMNS) for offset in SLOTS]
+    taken = [middle_x(column) + SLOTS[index] for column, index in column_lines]
     feed_y = tg.y(0.0) + 0.9
 
     lanes = {}
@@ -469,7 +478,7 @@ def build():
         x0 = x_of[name]
         width = widths.get(name, 7.6)
         free = [x0 + 0.6 + LANE * k for k in range(int((width - 0.9) / LANE) + 1)]
-        clear = [x for x in free if all(abs(x - other) > 0.75 for other in taken)]
+        clear = [x for x in free if all(abs(x - other) > 0.5 for other in taken)]
         assert len(clear) >= 2, name
         feeds = [clear[0], clear[-1]]
         lanes[name] = (feeds, [x for x in free if x not in feeds])
@@ -507,18 +516,21 @@ def build():
             jumper(cv, x, stop)
 
     # RESET SWITCHES
-    # One at each end of the collectors, each on the end of the outermost gap bus of its side.
+    # One at each end of the collectors, above the dummy columns, so that neither drop crosses the
+    # other collector.
     y_reset = bus_top + 1.2
     resets = []
-    for side, gap, sign in (("topp", 0, -1), ("topn", COLUMNS, 1)):
+    for side, x_drop, y_collector, sign in (("topp", drop_x[0], y_topp, -1), ("topn", drop_x[1], y_topn, 1)):
         strip = Strip(cv, f"reset_{side}", y_reset, 1, 2, 1, RESET_TG[0], RESET_TG[1])
         placer = Placer(strip, {"ph1e": 0}, {side: 0, "vcmx": 1}, {"ph1eb": 0})
-        x = gap_x(gap) + sign * 2.2
+        x = x_drop + sign * 2.2
         xs = [x - 0.64, x, x + 0.64]
         placer.tg(xs, [side, "vcmx", side], "ph1e", "ph1eb", *RESET_TG)
-        strip.attach("m", 0, side, gap_x(gap))
-        cv.via("met2", "met4", gap_x(gap), strip.y(strip.m[0]))
-        cv.box("met4", gap_x(gap) - GAP_BUS / 2, bus_top - 0.5, gap_x(gap) + GAP_BUS / 2, strip.y(strip.m[0]))
+        strip.attach("m", 0, side, x_drop)
+        cv.via("met2", "met4", x_drop, strip.y(strip.m[0]))
+        cv.box("met4", x_drop - TOP_BUS / 2, y_collector, x_drop + TOP_BUS / 2, strip.y(strip.m[0]))
+        cv.box("met4", x_drop - 0.59, y_collector - 0.59, x_drop + 0.59, y_collector + 0.59)
+        cv.box("via4", x_drop - 0.4, y_collector - 0.4, x_drop + 0.4, y_collector + 0.4)
         resets.append((strip, sign, xs))
     vcmx_y = resets[0][0].y(resets[0][0].m[1])
     cv.label("met2", "vcmx", row_width / 2, vcmx_y)
