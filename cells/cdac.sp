@@ -58,8 +58,6 @@ xcn1 topn bn sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
 xcn2 topn bn sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
 xcn3 topn bn sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
 xcn4 topn bn sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
-cw_bp bp vss 3f  $ wire load estimate, met3 plates and switch junctions
-cw_bn bn vss 3f  $ wire load estimate
 .ends cdac_group
 
 * ARRAY
@@ -93,8 +91,6 @@ xc8n1 topn b8n sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
 xc8n2 topn b8n sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
 xc8n3 topn b8n sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
 xc8n4 topn b8n sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
-cw_b8p b8p vss 3f  $ wire load estimate
-cw_b8n b8n vss 3f  $ wire load estimate
 
 * dither unit sits on vcm while the input is tracked, then goes to a reference by dith
 xseld dith ph2 dhi dhib dlo dlob vddd vss cdac_sel
@@ -106,13 +102,9 @@ xsdhn bdn vrefn dhi dhib vddd vss cdac_tg wn=0.5 wp=1
 xsdln bdn vrefp dlo dlob vddd vss cdac_tg wn=0.5 wp=1
 xcdp topp bdp sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
 xcdn topn bdn sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64
-cw_bdp bdp vss 1f  $ wire load estimate
-cw_bdn bdn vss 1f  $ wire load estimate
 
 * top plates held at vcmx until the sampling edge; wide enough for 0.6 pF to settle in 44 ns
 * Low-threshold devices, because a standard gate at 1.05 V is barely on at ss_cold and left the plates unreset.
 xstp topp vcmx ph1e ph1eb vddd vss cdac_tgl wn=4 wp=8
 xstn topn vcmx ph1e ph1eb vddd vss cdac_tgl wn=4 wp=8
-cw_topp topp vss 12f  $ wire load estimate, top-plate bus to the amplifier
-cw_topn topn vss 12f  $ wire load estimate
 .ends cdac

@@ -28,4 +28,6 @@ cw_vinp vinp vss 20f  $ wire load estimate, input bus to seven comparators and t
 cw_vinn vinn vss 20f  $ wire load estimate
 cw_vbn vbn vss 5f  $ wire load estimate, bias lines to the amplifier
 cw_vbc vbc vss 5f  $ wire load estimate
+cw_topp topp vss 7f  $ wire load estimate, 52 um of met4 from the DAC's collector to the amplifier placed 2 um above the DAC
+cw_topn topn vss 7f  $ wire load estimate
 .ends nempipe_stage
