@@ -2,6 +2,12 @@ stage_short: whole stage over twelve held input levels for the gain
 .include stage/nempipe_stage.sp
 .include benches/stage_sources.sp
 
+* A block configuration that lists only the drawn cells takes the others from here; a listed
+* cell's copy is dropped in favour of the configuration's.
+.include cells/comparator.sp
+.include cells/ladder.sp
+.include cells/bias_mirror.sp
+
 * SOURCE: one held level a cycle after three start-up cycles, read at (3 + i) x 100 ns + 44 ns
 * Each level puts the amplifier input (vin - DAC - dither) at the target below with the
 * committed dither bit of its cycle, and stays 8.75 mV or more inside its code's sub-range.
