@@ -1076,3 +1076,119 @@ the CPU budget is judged on runs of the same hour. Against the 120 CPU-minutes t
 every run is over on this machine, and the change itself takes 3 to 8 CPU-min less than the
 sources before it. The wall time of the second run, 30.3 minutes, is 0.3 over the 30 that CI aims at,
 with the nempipe configuration's 28 min 44 s set by the comparator row and the flow.
+
+## DAC layout
+
+`layout/cdac.py` draws the DAC in 81.6 x 97.1 um (signoff measures 7,927 um^2). From the bottom up
+it holds the decode and phase drivers, the switches, an 18-line bottom-plate channel, the MIM array
+and the two top-plate collectors, with the top-plate reset switches at the collectors' ends and
+met3 supply straps down both sides.
+
+### Array
+
+The 66 units of 2.64 x 2.64 um sit in 12 columns and 6 rows at a pitch of 4.12 x 4.53 um, with six
+inner dummies and a ring of dummies around them. Every column belongs to one side, in pairs:
+n pp nn pp nn pp n. A group takes one quad on each side, rows i and 5 - i of columns j and 11 - j,
+so each group's centroid is the array's centre on both sides, and its p and n quads sit in
+neighbouring column pairs. The script checks the centroids when it builds.
+
+| group | rows | p columns | n columns |
+|---|---|---|---|
+| 1, 2, 3 | (0, 5), (1, 4), (2, 3) | 1, 10 | 0, 11 |
+| 4, 5, 6 | (0, 5), (1, 4), (2, 3) | 2, 9 | 3, 8 |
+| 7, 8 | (0, 5), (1, 4) | 5, 6 | 4, 7 |
+| dither | 2 (p), 3 (n) | 6 | 4 |
+
+The dither units take one site each of the last two quads, and the other six sites are dummies.
+A single unit cannot have its centroid at the centre, so the pair's common centroid lies half a
+column off it. Dummy bottom plates are vss (the ring is one met3 piece, the inner dummies have a
+line of their own), and every dummy's capm is tied down to its bottom plate through via3 beside
+the capm.
+
+Each unit's bottom plate extends 0.55 um below its capm, where a via2 lands it on one of four met2
+lines under its column: one for each row pair and one for the inner dummies. The lines drop to
+the channel, whose met3 buses the slices feed from below.
+
+### Top plates
+
+A met4 bus runs along the middle of each column, over its own units, and contacts each capm
+through two via3 cuts. Where it crosses the 1.2 um gaps between rows it lies over a grounded met2
+strip, which separates it from the bottom-plate lines beside and below. The p buses end on a met5
+collector over the middle of the top dummy row and the n buses on a second one 3.2 um above, so
+only the n buses cross the other collector. The reset switches sit at the far ends of the
+collectors, above the dummy columns, so that neither drop crosses the other collector.
+
+Extracted wiring capacitance of the top plates (`signoff extract signoff/cdac.toml cdac`,
+capacitance only, fF):
+
+| to | topp | topn |
+|---|---|---|
+| vss | 17.53 | 17.38 |
+| the other top plate | 7.59 | 7.59 |
+| vcmx | 1.97 | 2.08 |
+| vddd, ph1e, ph1eb | 0.80 | 0.80 |
+| the other side's bottom plates | 0.64 | 0.44 |
+| own bottom plates (8 groups and the dither unit) | 16.55 | 16.13 |
+| total | 45.09 | 44.43 |
+
+The own bottom-plate part adds to the signal charge, about 2 fF a group. The stage top now
+carries 7 fF a side for the bus from the collectors to the amplifier, taken as 52 um of met4 to
+an amplifier placed 2 um above the DAC, half of it over the amplifier's own wiring.
+
+### Switches
+
+The decode strip holds each group's inverter, two NANDs and two inverters, and the three phase
+drivers under group 8. The switch strip above it is drawn upside down, so that the two share the
+well rail, and holds each group's six transmission gates with the input switches at both ends.
+Gates are contacted outside the rows onto met2 tracks, sources and drains on met2 tracks between
+the rows, and met3 lanes join the tracks of the two strips. Each slice's two bottom-plate lanes
+rise at places clear of the column lines, straight into the channel.
+
+The low-threshold devices have an lvtn box 0.18 um around each device. One nfet_01v8_lvt
+(w = 2, l = 0.15) and one pfet_01v8_lvt (w = 4, l = 0.35) were taken through DRC and LVS alone,
+with a MIM unit and a dummy, before the array was drawn. ngspice has no nfet_01v8_lvt model under
+w = 0.42 um; the smallest in the DAC is the dither's 0.5 um.
+
+### Stage figures
+
+stage_short on `signoff/cdac.toml`, where the DAC and the amplifier core are extracted and the
+comparator, ladder and bias mirror stay schematic, against the same configuration with
+`--schematic` (no wire loads in the two drawn cells) and against the main branch before this work
+(`signoff sim signoff/nempipe.toml stage_short`, DAC schematic with its 12 fF top-plate loads):
+
+| corner | extracted gain, residue_peak_v, bad_samples | schematic | main before |
+|---|---|---|---|
+| tt | 3.884, 0.332, 0 | 4.152, 0.354, 0 | 4.077, 0.348, 0 |
+| ss_cold | 3.995, 0.340, 0 | 4.232, 0.360, 0 | 4.167, 0.355, 0 |
+| ff_hot | 3.631, 0.311, 0 | 3.922, 0.335, 0 | 3.838, 0.328, 0 |
+
+The extracted DAC takes 4 to 5% off the stage gain against the old estimates. The same loss at
+ss_hot, where stage_ramp read 3.778, would leave about 3.6 against the row's 3.5.
+
+### Failures and fixes
+
+- **Top plates coupled 28 fF to each other.** The first array put the sides in a checkerboard of
+  quads, with a met4 bus in every gap between columns, so every bus ran 0.5 um from units of the
+  other side. Cutting each top plate's met4 to a pad over its via3 cuts brought it to 15.5 fF,
+  with 0.66 fF from each group's bottom plate to the other side's top plate. stage_short then read
+  a gain of 3.755 at tt against 4.077. Neighbouring buses of the two sides, 3.7 um apart, coupled
+  0.79 fF each over the 26 um of the active rows in Magic, so the buses themselves were the cause. Columns now belong to one side in pairs and the bus runs
+  over the column's own units: 7.6 fF between the top plates, 0.05 fF to the other side's bottom
+  plates, and a gain of 3.927 at tt before the 7 fF bus estimate was added to the stage.
+- **A met3 vss plane under both collectors added 4 fF to topn.** It was removed; nothing switched
+  runs under the collectors.
+- **capm.8 in Magic at a via2 0.11 um from the capm.** Magic's via2 is larger than the cut. The
+  via sits 0.25 um from the capm in a 0.55 um foot of the bottom plate, which sets the row pitch.
+- **nsdm.1 and psdm.1 between neighbouring devices.** Each device's implant box stopped 0.1 um from
+  the next. One implant box now covers each row of a strip.
+- **licon.2, ct.2 and mcon.2 where two tap rails overlapped.** Each rail is drawn once, with the
+  well rail of the shared pair drawn by the lower strip only.
+- **m2.2 notches on the tracks.** Via pads 0.035 um wider than a track left notches between
+  neighbouring pads. Tracks now take the cut alone, with the pad on the arriving layer.
+- **m3.2, m3.3cd and Magic's met3.3c/d between the side straps.** The lines are 0.44 um apart.
+- **m1.2 at the right end of the decode strip.** The last supply lane sat 0.055 um from the last
+  inverter and moved outside the row.
+- **The row failed with the other blocks listed without a layout.** signoff holds a listed cell
+  with no layout as unmet, "met on the schematic". signoff/cdac.toml lists the DAC and the
+  amplifier only, and stage_short includes the comparator, ladder and bias mirror schematics
+  itself, which a configuration that lists them drops.
