@@ -24,6 +24,7 @@ layout:
 	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds
 	"$(PYTHON_EXE)" layout/comparator.py --out build/gds/comparator.gds
 	"$(PYTHON_EXE)" layout/ladder.py --out build/gds/ladder.gds
+	"$(PYTHON_EXE)" layout/cdac.py --out build/gds/cdac.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +59,7 @@ plots: layout
 	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds --png doc/gmr_amp_layout.png
 	"$(PYTHON_EXE)" layout/comparator.py --out build/gds/comparator.gds --png doc/comparator_layout.png
 	"$(PYTHON_EXE)" layout/ladder.py --out build/gds/ladder.gds --png doc/ladder_layout.png
+	"$(PYTHON_EXE)" layout/cdac.py --out build/gds/cdac.gds --png doc/cdac_layout.png
 	$(PYTHON) doc/plots.py
 
 # Outside CI: start-up after iref appears and after a clock pause, at tt and the two extremes
