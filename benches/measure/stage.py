@@ -180,3 +180,21 @@ def check_dither(bits, drawn):
     expected = list(drawn[WARMUP_CYCLES:WARMUP_CYCLES + len(bits)])
     if list(bits) != expected:
         raise ValueError("dither seen by the stage differs from the committed LFSR bits")
+
+
+def supply_gain_change(gain_low, gain_high, span_v, per_v=0.010):
+    """abs(G+ - G-) over their mean in percent, per per_v of supply, for supplies span_v apart."""
+    gains = [_gain(gain_low), _gain(gain_high)]
+    if not np.isfinite(span_v) or span_v <= 0 or not np.isfinite(per_v) or per_v <= 0:
+        raise ValueError(f"bad supply span {span_v} V or step {per_v} V")
+    if gains[0] * gains[1] < 0:
+        raise ValueError(f"gains {gains} differ in sign")
+    return 100 * abs(gains[1] - gains[0]) / abs(np.mean(gains)) * per_v / span_v
+
+
+def check_supply(supply, expected, tolerance=1e-3):
+    """Every point of a supply waveform within tolerance of the level it was set to."""
+    supply = _vector("supply", supply)
+    worst = float(np.max(np.abs(supply - expected)))
+    if worst > tolerance:
+        raise ValueError(f"supply strays {1e3 * worst:.2f} mV from {expected} V")
