@@ -22,6 +22,7 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	@"$(PYTHON_EXE)" -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module"; exit 1; }
 	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds
+	"$(PYTHON_EXE)" layout/bias_mirror.py --out build/gds/bias_mirror.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -54,6 +55,7 @@ flow:
 
 plots: layout
 	"$(PYTHON_EXE)" layout/gmr_amp.py --out build/gds/gmr_amp.gds --png doc/gmr_amp_layout.png
+	"$(PYTHON_EXE)" layout/bias_mirror.py --out build/gds/bias_mirror.gds --png doc/bias_mirror_layout.png
 	$(PYTHON) doc/plots.py
 
 # Outside CI: the 16 crossed corners, written into doc/design_notes.md

@@ -1076,3 +1076,133 @@ the CPU budget is judged on runs of the same hour. Against the 120 CPU-minutes t
 every run is over on this machine, and the change itself takes 3 to 8 CPU-min less than the
 sources before it. The wall time of the second run, 30.3 minutes, is 0.3 over the 30 that CI aims at,
 with the nempipe configuration's 28 min 44 s set by the comparator row and the flow.
+
+## Bias repairs and layout
+
+The bias now has a fold with headroom at 1.62 V, a tail recentred on the old one at tt, MOS
+capacitors under smaller MIMs, and a drawn layout. Figures are from `signoff sim
+build/probe.toml BENCH --corner C` on a copy of signoff/nempipe.toml with extra probe benches
+(amplifier extracted, other blocks schematic, the bias schematic unless said otherwise). The
+operating points come from a DC run of the bias with the amplifier held in phi2 at vcmx, and the
+tail's supply slope from a DC step of vdda by 40 mV about the corner's supply.
+
+### Supply sensitivity
+
+At 1.62 V the old fold (xp1 4/8) needed about 1.4 V of V_SG, which left the Widlar device xm2 with
+55 to 97 mV of V_DS. The fold is now xp1 16/8 and xp2 48/8 (W/L of 2), and xm2 keeps 0.19 V or
+more. The wider fold also removed the compression that had held the 1.62 V tails down, and it
+raised the other tails by 4 to 6%, because xp1 and xp2 now sit at closer V_SD. R_E went from 69 to
+72 kohm to bring the tt tail back to 95 uA, and the cascode drop resistor from 34.7 to 40 um, so
+that a tail unit keeps its V_DS above V_DSAT at 85 C and 1.62 V.
+
+| corner | xm2 V_DS old / new (V) | tail old / new (uA) | tail slope old / new (%/V) | tail unit V_DS - V_DSAT old / new (mV) |
+|---|---|---|---|---|
+| tt | 0.233 / 0.417 | 94.8 / 95.4 | 5.1 / 4.4 | +3 / +25 |
+| ss_cold | 0.055 / 0.190 | 78.1 / 83.3 | 153 / 7.6 | +8 / +34 |
+| ss_hot | 0.077 / 0.269 | 108.3 / 116.5 | 129 / 5.8 | -26 / +2 |
+| ff_cold | 0.425 / 0.575 | 76.9 / 79.1 | 3.7 / 4.8 | +16 / +38 |
+| ff_hot | 0.437 / 0.656 | 108.6 / 110.0 | 3.6 / 4.2 | -12 / +11 |
+| ss, 1.62 V, 85 C, high R and C | 0.094 / 0.282 | 90.7 / 93.6 | 85 / 5.1 | -3 / +25 |
+| ff, 1.62 V, 85 C, high R and C | 0.121 / 0.310 | 84.7 / 87.3 | 45 / 5.2 | +3 / +30 |
+
+The stage gain, from stage_short at the supply and from supply_gain at 20 mV either side:
+
+| corner | gain at vdd - 20 mV, old / new | gain at vdd, old / new | gain at vdd + 20 mV, old / new | gain_pct_per_10mv, old / new |
+|---|---|---|---|---|
+| tt | 4.0628 / 4.0649 | 4.077 / 4.0789 | 4.0716 / 4.0735 | 0.054 / 0.053 |
+| ss_cold | 4.1169 / 4.2242 | 4.167 / 4.2376 | 4.1953 / 4.2370 | 0.472 / 0.076 |
+| ss_hot | 3.7231 / 3.8617 | 3.776 / 3.8777 | 3.8076 / 3.8761 | 0.561 / 0.093 |
+| ff_cold | 4.2016 / 4.2297 | 4.214 / 4.2423 | 4.2073 / 4.2362 | 0.033 / 0.038 |
+| ff_hot | 3.8220 / 3.8338 | 3.838 / 3.8498 | 3.8289 / 3.8412 | 0.045 / 0.048 |
+| ss, 1.62 V, 85 C, high R and C | | 4.099 / 4.1286 | | - / 0.143 |
+| ff, 1.62 V, 85 C, high R and C | | 4.013 / 4.0348 | | - / 0.146 |
+
+stage_short's 12 levels and supply_gain's four give slightly different fits, so the middle
+column is not exactly between its neighbours. The gain spans 3.850 to 4.242 over the five
+corners and the two hot crossings, 10% above the low limit and 5.7% below the high one. power
+gives 222.3 uW of analog power at tt, and amp_sweep at tt gives HD3 of -57.1 dBc and a tail of
+95.4 uA.
+
+### gain_supply is not met
+
+The gain_supply row (at most 0.05% per 10 mV) fails at tt, ss_cold and ss_hot. Most of what is
+left is the amplifier's own supply sensitivity, not the bias's.
+
+- **Fold widened, tail recentred** (the design above). 0.053, 0.076, 0.093, 0.038 and 0.048% per
+  10 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+- **Bias held on a fixed supply.** A copy of the stage top fed the bias from its own source at the
+  nominal supply, so only the amplifier, the DAC and the comparators saw the step (fold 32/8 and
+  96/8, tails about 4% above the final ones). supply_gain read 0.045, 0.064, 0.084, 0.027 and 0.039,
+  and 0.19 at both hot crossings. The amplifier alone in DC, with vbn and vbc held, moves its a1 by
+  0.049 (tt), 0.067 (ss_cold) and 0.16 (ss_hot at vcmx) per 10 mV. At ss_hot each pair unit has
+  gds of 9.3 uS at 0.41 V of V_DS, falling 6% over the 40 mV step, so the half circuit's output
+  resistance (about 74 kohm with the degeneration) against the 7.2 kohm load moves the gain by
+  about 0.15% per 10 mV. No bias that only holds its own tail can meet the row.
+- **Tail that falls with the supply.** A resistor from vdda into the Widlar's emitter node makes
+  the tail fall with vdda. 2 Mohm gave tail slopes of -8 (ss_hot) to -21 %/V (ff_cold), and
+  1.4 Mohm -15 to -40 %/V, but the injected current subtracts from the PTAT current, so the cold
+  tails fell by 15 to 45% (ff_cold 53.7 uA against 78.9 uA) and the compensation was largest at
+  the cold corners, where the amplifier needs it least. Not kept.
+- **Longer input pair (scratch copy of gmr_amp).** Pair units at W/L 12/0.3, 16/0.4 and 20/0.5
+  gave a1 supply slopes at fixed bias of 0.164, 0.161 and 0.149% per 10 mV at ss_hot (0.049, 0.045
+  and 0.040 at tt), so channel length alone does not fix it.
+
+The best figure is 0.093% per 10 mV at ss_hot. A fix has to raise the pair's output resistance
+against R_L (a cascoded pair, which costs headroom at 1.62 V) or compensate the tail by a law that
+follows the pair's headroom rather than the temperature.
+
+### Decoupling and settling
+
+xcdn (10 pF) and xcdc (1.8 pF) were 5,800 um^2 of MIM. Each MIM now sits over an nfet_01v8 that
+covers it, gate on the bias line and source, drain and body on vss, with the MIM's met3 bottom
+plate on vss between them. The nfet gives about 7 fF/um^2 at 0.6 to 0.9 V on the gate at tt,
+ss_cold and ff_hot (AC run of a 20 x 20 um device), against 2 fF/um^2 for the MIM.
+
+| line | before | after |
+|---|---|---|
+| vbn | 10 pF MIM, 70 x 70 um | 2 x (1.05 pF MIM over 4.8 pF nfet 34/20), 11.7 pF |
+| vbc | 1.8 pF MIM, 30 x 30 um | 0.45 pF MIM over 2.3 pF nfet 18/18, 2.8 pF |
+
+The larger vbc capacitance takes most of the tail nodes' kick. From stage_short with vbc and vbn
+saved, vbc at 94 ns against its level at 49.9 ns, and the residue's change from 90 to 94 ns, largest
+over the 12 levels (schematic bias):
+
+| corner | vbc at 94 ns, before / after (mV) | residue change 90 to 94 ns, before / after (uV) |
+|---|---|---|
+| ss_cold | 4.89 / 4.18 | 26.0 / 17.3 |
+| ff_hot | 6.77 / 5.08 | 62.3 / 27.4 |
+
+A precharge of the tail and cascode nodes in phi1 was not tried. The tails stay on in phi1, so any
+precharge of ta, tb, ca or cb must carry the tail current of 80 to 120 uA a side, or the tails must
+be switched at their gates, which dumps vbn's charge every cycle.
+
+### Failures and fixes
+
+- **nfet_01v8 above L = 20 um has no model.** A 35 x 35 um MOS capacitor stopped ngspice with
+  "could not find a valid modelname" at every corner. The vbn capacitor is two devices of 34/20.
+- **R_E in segments read 3% high.** Six res_high_po segments of 25.5 um carry their own end
+  resistance, and the tail fell from 95.5 to 92.9 uA at tt against one 153 um device. The segments
+  are 24.6 um.
+- **vbc capacitor reached vss only through the substrate (LVS).** Its local substrate tie had no
+  metal to the vss strap. A met2 strap now joins it to the Widlar row's tie.
+- **met2.2 between the emitter bus and the nref bridge.** They sat 0.12 um apart over the tail
+  copy. The buses are now at 0.5 and 1.15 um above the row.
+- **LU.2 and LU.3 in Magic.** The MOS capacitors and the fold rows had diffusion 15 to 25 um from
+  the nearest tie. Substrate ties run beside each capacitor, and each fold row has an n-tap strip
+  that is also its vdda strap.
+- **licon.2 and mcon.2 where tie columns overlapped the vss rail.** The columns now start at the
+  rail's edge.
+
+### Layout
+
+`layout/bias_mirror.py` draws the cell in 58.3 x 101.1 um (5,893 um^2, against
+4,416 um^2 for the amplifier). The decoupling takes about 1,740 um^2 of it.
+
+- The Widlar pair is one row of single-gate islands, dummy, xm2, xm1, xm2, dummy, each 4/4, with the
+  gates on one met1 bar (iref).
+- The fold is four rows of two units, each unit two 4/8 fingers about its drain, in the order BA,
+  BB, BB, AB (A is xp1, B is xp2), which puts both devices' centroids at the middle. Each row ends in
+  a dummy on vdda.
+- The reference stack (xcr, xtr) sits beside the Widlar row, and the nine resistors stand in one
+  group under a shared implant: xrf, xrb2, xrb1, then R_E's six segments.
+- Ports are labelled on met1 in the top cell: iref, vbn, vbc, vdda and vss.
