@@ -1206,3 +1206,13 @@ be switched at their gates, which dumps vbn's charge every cycle.
 - The reference stack (xcr, xtr) sits beside the Widlar row, and the nine resistors stand in one
   group under a shared implant: xrf, xrb2, xrb1, then R_E's six segments.
 - Ports are labelled on met1 in the top cell: iref, vbn, vbc, vdda and vss.
+
+With the bias extracted as well as the amplifier, `signoff run signoff/bias_mirror.toml` gives
+stage_short gains of 4.0952 (tt), 4.2553 (ss_cold) and 3.8681 (ff_hot), about 0.4% above the
+schematic bias, and the tail at tt reads 96.6 uA against 95.4 uA. Magic names the 0.69 um R_E
+segments as the kit's characterised res_high_po_0p69, whose model reads a little lower than the
+generic res_high_po at that width. On the extracted bias supply_gain reads 0.047 (tt), 0.068
+(ss_cold), 0.086 (ss_hot), 0.030 (ff_cold) and 0.042 (ff_hot) % per 10 mV, and the settling figures
+are 4.24 mV and 17.6 uV at ss_cold, 5.11 mV and 27.6 uV at ff_hot. supply_gain at reltol 1e-4
+instead of the bench's 1e-3 gave 0.0477 against 0.0468 at tt and 0.0856 against 0.0862 at ss_hot,
+for twice the CPU time (about 76 against 35 CPU-s a corner).
