@@ -25,6 +25,7 @@ layout:
 	"$(PYTHON_EXE)" layout/comparator.py --out build/gds/comparator.gds
 	"$(PYTHON_EXE)" layout/ladder.py --out build/gds/ladder.gds
 	"$(PYTHON_EXE)" layout/cdac.py --out build/gds/cdac.gds
+	"$(PYTHON_EXE)" layout/bias_mirror.py --out build/gds/bias_mirror.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -60,6 +61,7 @@ plots: layout
 	"$(PYTHON_EXE)" layout/comparator.py --out build/gds/comparator.gds --png doc/comparator_layout.png
 	"$(PYTHON_EXE)" layout/ladder.py --out build/gds/ladder.gds --png doc/ladder_layout.png
 	"$(PYTHON_EXE)" layout/cdac.py --out build/gds/cdac.gds --png doc/cdac_layout.png
+	"$(PYTHON_EXE)" layout/bias_mirror.py --out build/gds/bias_mirror.gds --png doc/bias_mirror_layout.png
 	$(PYTHON) doc/plots.py
 
 # Outside CI: start-up after iref appears and after a clock pause, at tt and the two extremes
