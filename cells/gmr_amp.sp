@@ -13,11 +13,13 @@ xpb4 outn inn sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58
 
 * DEGENERATION
 * Each half of R_S is two parallel pieces, drawn d a b b a d so that a linear gradient cancels.
-* A piece of w = 1, l = 4.425 is twice the 892 ohm of the former w = 2, l = 4.36 half, heads included.
-xrsa1 sp sm vss sky130_fd_pr__res_high_po w=1 l=4.425 $ half of R_S with xrsa2, (gm+gmb) R_S/2 near 2
-xrsa2 sp sm vss sky130_fd_pr__res_high_po w=1 l=4.425 $ half of R_S with xrsa1
-xrsb1 sm sn vss sky130_fd_pr__res_high_po w=1 l=4.425 $ half of R_S with xrsb2
-xrsb2 sm sn vss sky130_fd_pr__res_high_po w=1 l=4.425 $ half of R_S with xrsb1
+* R_S is 1.43 kohm, 20% under the value that gave (gm+gmb) R_S/2 near 2, so that the loads can be 11%
+* lower for the same gain. At 85 C, 1.62 V and high R the load drop then leaves the pair its drain
+* headroom on the 3-sigma tail of the tail current's mismatch.
+xrsa1 sp sm vss sky130_fd_pr__res_high_po w=1 l=3.3 $ half of R_S with xrsa2, (gm+gmb) R_S/2 near 1.6
+xrsa2 sp sm vss sky130_fd_pr__res_high_po w=1 l=3.3 $ half of R_S with xrsa1
+xrsb1 sm sn vss sky130_fd_pr__res_high_po w=1 l=3.3 $ half of R_S with xrsb2
+xrsb2 sm sn vss sky130_fd_pr__res_high_po w=1 l=3.3 $ half of R_S with xrsb1
 
 * NEUTRALISATION
 * Cross-coupled off NMOS devices with drain and source on the opposite output cancel the pair's drain overlap.
@@ -27,12 +29,12 @@ xna outn inp outn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=9
 xnb outp inn outp vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ about 1.6 Cgd, input near 50 fF over corners
 
 * LOADS
-* Two parallel pieces a side, interleaved like the degeneration. w = 1, l = 49.645 is twice the 8.07 kohm
-* of the former single w = 2, l = 49.6 load.
-xrla1 vdda outp vss sky130_fd_pr__res_high_po w=1 l=49.645 $ with xrla2 sets a1 near -4.7, stage gain near 4.05 at tt
-xrla2 vdda outp vss sky130_fd_pr__res_high_po w=1 l=49.645 $ with xrla1
-xrlb1 vdda outn vss sky130_fd_pr__res_high_po w=1 l=49.645 $ with xrlb2
-xrlb2 vdda outn vss sky130_fd_pr__res_high_po w=1 l=49.645 $ with xrlb1
+* Two parallel pieces a side, interleaved like the degeneration. 7.2 kohm a side centres the stage gain
+* with the drawn DAC, whose top-plate wiring takes about 4% off beta.
+xrla1 vdda outp vss sky130_fd_pr__res_high_po w=1 l=44.2 $ with xrla2 sets a1 near -4.9, stage gain near 4.0 at tt
+xrla2 vdda outp vss sky130_fd_pr__res_high_po w=1 l=44.2 $ with xrla1
+xrlb1 vdda outn vss sky130_fd_pr__res_high_po w=1 l=44.2 $ with xrlb2
+xrlb2 vdda outn vss sky130_fd_pr__res_high_po w=1 l=44.2 $ with xrlb1
 
 * TAIL SWITCHES
 * Series switches above the cascodes turn the tails on and off. Switching the cascode gate instead would dump

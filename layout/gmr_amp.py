@@ -5,8 +5,8 @@ from canvas import RES_HEAD, SD, Canvas, picture, snap
 
 # DEVICE SIZES (um), as in cells/gmr_amp.sp
 PAIR_W, PAIR_L = 12.0, 0.3
-DEGEN_W, DEGEN_L = 1.0, 4.425     # each half of R_S in two parallel pieces
-LOAD_W, LOAD_L = 1.0, 49.645      # each load in two parallel pieces
+DEGEN_W, DEGEN_L = 1.0, 3.3       # each half of R_S in two parallel pieces
+LOAD_W, LOAD_L = 1.0, 44.2        # each load in two parallel pieces
 NEUTRAL_W, NEUTRAL_L = 45.0, 0.15
 NEUTRAL_FINGERS = 5
 SWITCH_W, SWITCH_L = 10.0, 0.15
