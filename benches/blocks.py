@@ -52,9 +52,55 @@ def expand(path, root=ROOT):
     return "\n".join(lines)
 
 
+def extracted_nets(netlist):
+    """Net and device names of each cell that signoff netlists from its extraction."""
+    cells = {}
+    cell = None
+    for line in Path(netlist).read_text().splitlines():
+        title = re.match(r"^\*\s*(\w+), extracted\b", line)
+        if title:
+            cell = title.group(1)
+            cells[cell] = set()
+        elif line.lower().startswith(".ends"):
+            cell = None
+        elif cell and not line.startswith("*"):
+            cells[cell].update(re.findall(r"[\w.]+", line.split("=")[0]))
+    return cells
+
+
+def flat_probes(text, netlist):
+    """Probes of nets inside an extracted cell, x1.x2.n, renamed to its flat net x1.x2_n.
+
+    An extraction is one flat subcircuit whose inner nets keep the schematic's path with '_'
+    for '.'. signoff renames such probes in the decks that it runs itself; a command bench's own
+    decks need the same.
+    """
+    cells = extracted_nets(netlist)
+    if not cells:
+        return text
+    instances = {}
+    for match in re.finditer(r"^(x\w+)\b(.*(?:\n\+.*)*)", text, re.IGNORECASE | re.MULTILINE):
+        words = match.group(2).replace("\n+", " ").split()
+        names = [word for word in words if "=" not in word]
+        if names:
+            instances[match.group(1).lower()] = names[-1]
+
+    def rename(match):
+        instance, path = match.group(1), match.group(2)
+        cell = instances.get(instance.lower())
+        if cell not in cells:
+            return match.group(0)
+        flat = path.replace(".", "_")
+        if flat not in cells[cell]:
+            raise ValueError(f"probe {instance}.{path}: no net {flat} in the extraction of {cell}")
+        return f"{instance}.{flat}"
+
+    return re.sub(r"\b(x\w+)\.(\w+(?:\.\w+)+)\b", rename, text)
+
+
 def deck(path, header, netlist, root=ROOT):
     """A project deck ready to run at the corner: title, corner header, cell netlist, body."""
-    text = expand(path, root)
+    text = flat_probes(expand(path, root), netlist)
     if ONE_THREAD not in text:
         raise ValueError(f"{path}: the deck must '{ONE_THREAD}'")
     title, _, body = text.partition("\n")

@@ -38,23 +38,64 @@ def test_expand_missing_deck_raises(tmp_path):
 
 def test_deck_puts_corner_after_title(tmp_path):
     top = write(tmp_path / "top.sp", "top deck\nv1 a 0 1\n.control\nset num_threads=1\n.endc\n.end\n")
-    lines = blocks.deck(top, "/run/header.spice", "/run/cells.spice", tmp_path).splitlines()
-    assert lines[:4] == ["top deck", ".include /run/header.spice", ".include /run/cells.spice", "v1 a 0 1"]
+    cells = write(tmp_path / "cells.spice", "* no cells\n")
+    lines = blocks.deck(top, "/run/header.spice", cells, tmp_path).splitlines()
+    assert lines[:4] == ["top deck", ".include /run/header.spice", f".include {cells}", "v1 a 0 1"]
 
 
 def test_deck_without_one_thread_raises(tmp_path):
     top = write(tmp_path / "top.sp", "top deck\nv1 a 0 1\n.control\nrun\n.endc\n.end\n")
     with pytest.raises(ValueError, match="num_threads"):
-        blocks.deck(top, "h", "n", tmp_path)
+        blocks.deck(top, "h", write(tmp_path / "n", "* no cells\n"), tmp_path)
 
 
 @pytest.mark.parametrize("name", ["amp_sweep", "noise", "stage_weights", "stage_ramp"])
-def test_project_decks_expand(name):
-    text = blocks.deck(BENCHES / f"{name}.sp", "h", "n")
-    assert not re.search(r"^\s*\.include\s+(?!h$|n$)", text, re.MULTILINE | re.IGNORECASE)
+def test_project_decks_expand(name, tmp_path):
+    cells = write(tmp_path / "n", "* no cells\n")
+    text = blocks.deck(BENCHES / f"{name}.sp", "h", cells)
+    assert not re.search(rf"^\s*\.include\s+(?!h$|{re.escape(str(cells))}$)", text, re.MULTILINE | re.IGNORECASE)
 
 
 # SIMULATOR LOG
+
+EXTRACTED = """* cdac, extracted by Magic
+.subckt cdac a topp vss
+X0 xg1_bp a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw0 xg1_bp topp 1e-15
+.ends
+* gmr_amp
+.subckt gmr_amp inp outp
+.ends
+"""
+STAGE = """title
+xcdac a
++ topp 0 cdac
+xamp topp outp gmr_amp w=1
+b1 n 0 v = v(xcdac.xg1.bp) + v(xamp.x1.n) + v(xcdac.a)
+"""
+
+
+def test_flat_probes_renames_inside_extracted_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    text = blocks.flat_probes(STAGE, netlist)
+    assert "v(xcdac.xg1_bp)" in text
+    assert "v(xamp.x1.n)" in text
+    assert "v(xcdac.a)" in text
+
+
+def test_flat_probes_leaves_schematics(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace(", extracted by Magic", ""))
+    assert blocks.flat_probes(STAGE, netlist) == STAGE
+
+
+def test_flat_probes_missing_net_raises(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    with pytest.raises(ValueError, match="xg2_bp"):
+        blocks.flat_probes(STAGE.replace("xg1.bp", "xg2.bp"), netlist)
+
 
 def test_clean_log_passes():
     blocks.check_log("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 33\n", 0)
