@@ -182,9 +182,9 @@ def section(results, date, wall_s, workers):
         "is reached from the locked corner with the same process and passives (ss_cold for ss with "
         "high R and C, ss_hot for ss with low, ff_cold and ff_hot likewise for ff), with the supply "
         "and temperature set by `signoff sim signoff/nempipe.toml BENCH --corner BASE --at vdd=V "
-        "--at temp=T --samples 0`. Every figure comes from the extracted amplifier with the other "
-        "blocks' schematics and their estimated wire loads, at nominal devices (no mismatch), from "
-        "one run each of amp_sweep, comp_trip and stage_short.",
+        "--at temp=T --samples 0`. Every figure comes from the extractions of the five drawn blocks "
+        "that the configuration lists, at nominal devices (no mismatch), from one run each of "
+        "amp_sweep, comp_trip and stage_short.",
         "A crossing fails where a bench does not run or a figure misses its specification row (HD2 "
         "and HD3 at most -44 dBc, stage gain 3.5 to 4.5, trip error at most 30 mV). It misses margin "
         "where HD2 or HD3 lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch and "

@@ -200,8 +200,7 @@ parameter sets at the specification's limits, a gate-level power simulation of t
 calibration logic on the project's own record, stage_short runs at ss_cold, tt, ff_hot and one hot
 crossing with extra nodes saved, probes of the bias and its start-up, and a read of the drawn
 amplifier. R30 to R37 came from a reading of the next plan, by arithmetic and short runs of the
-model's calibration loop. Where a cover names a part that is not built yet, it says so. The four
-blocks that are not drawn yet stand in ``signoff/pending`` with their locked limits.
+model's calibration loop. Where a cover names a part that is not built yet, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -256,48 +255,61 @@ blocks that are not drawn yet stand in ``signoff/pending`` with their locked lim
      - At 1.62 V the bias's PMOS fold leaves the Widlar device 55 to 97 mV of V_DS, so the tail
        moves by 90 to 153 %/V and the stage gain by 0.47% per 10 mV at ss_cold. The cascode drop
        falls to 0.135 V, and at ss, 1.62 V, 85 C with high R and C a tail unit is in triode.
-     - The fold is to be resized and the tail and resistors centred again.
-     - Not built yet: a project row on the gain between vdd - 20 mV and vdd + 20 mV, at most
-       0.05% per 10 mV at every corner.
+     - The fold is now xp1 16/8 and xp2 48/8, which leaves xm2 0.19 V or more of V_DS at
+       1.62 V and takes the tail's slope there to 5 to 8 %/V. R_E (72 kohm) and the cascode drop
+       centre the tail again and keep a tail unit in saturation at the hot crossing. R_S and the
+       loads were then lowered by 20% and 11%, which centres the gain with the drawn DAC and
+       keeps the pair's headroom at the hot crossing (design notes, "Bias repairs and layout" and
+       "The stage on five drawn blocks").
+     - Project row gain_supply (supply_gain bench, at most 0.05% per 10 mV at every corner). It
+       is missed at the two ss corners, where the input pair's output resistance against the
+       load moves the gain, and stands in ``signoff/pending`` with its best figure and four
+       recorded attempts. The stage rows and amp_hd3_hot_high_r cover the recentring.
    * - R24
      - minor
      - The residue's common mode is neither controlled nor stated: 0.74 to 1.31 V at the read
        over the corners and crossings, and vdda in phi1. A later stage driven by this one would
        carry the difference onto its top plates.
-     - To be stated in the datasheet from a named run.
-     - Not built yet.
+     - Stated in the datasheet from stage_short runs at the five corners and the hot crossings,
+       which now print the common mode at the read.
+     - stage_short's residue_cm_min_v and residue_cm_max_v; datasheet, "Interface".
    * - R25
      - minor
      - After iref appears the gain takes about 2.6 us to settle (vbn charging 10 pF at about
        4 uA, ss_cold), and the first conversion after a clock restart is 0.2 to 0.26% high.
-     - A start-up bench and datasheet figures, with a precharge where it costs no row.
-     - Not built yet.
+     - A start-up bench (``benches/startup.sp``, ``make startup``) and datasheet figures. No
+       precharge was added: the larger bias decoupling is MOS capacitance, and a precharge of the
+       tail nodes would have to carry the tail current.
+     - startup bench at tt, ss_cold and ff_hot; datasheet, "Interface".
    * - R26
      - minor
      - The amplifier's degeneration halves and loads are drawn side by side (dummy, a, b, dummy),
        so a linear gradient is not cancelled.
-     - To be drawn d a b b a d. The datasheet now describes the layout as drawn.
-     - Not built yet: gmr_amp's DRC, LVS and rows on the redrawn cell.
+     - Each half of R_S and each load is two parallel pieces, drawn d a b b a d.
+     - gmr_amp's DRC and LVS, its amp_hd3 row, and the stage's amplifier mismatch rows.
    * - R27
      - minor
      - The bias decoupling takes 5,800 um^2 of MIM, more than the drawn amplifier, and the tail
        nodes fall to 0 V in phi1, so each phi2 starts with a kick that is still decaying at the
        read (vbc 4.8 to 6.7 mV high at 94 ns).
-     - MOS capacitance under the MIM or a precharge in phi1, and the drawn bias's area reported.
-     - Not built yet: bias_mirror drawn, with its area and the stage rows. Listed in
-       ``signoff/pending``.
+     - Each MIM now sits over an nfet that covers it: vbn has 11.7 pF and vbc 2.8 pF in about
+       1,740 um^2, and vbc's larger capacitance halves the residue's movement from 90 to 94 ns
+       (27 against 62 uV at ff_hot). The drawn bias is 5,893 um^2.
+     - bias_mirror drawn, DRC and LVS clean, with its residue_gain row (``signoff/bias_mirror.toml``)
+       and every stage row on its extraction.
    * - R28
      - minor
      - The references are ideal sources behind 20 ohm, and the reference charge per conversion
        is not stated (vrefp dips to 1.1825 V at ff_hot).
-     - Charge and peak current to be stated in the datasheet.
-     - Not built yet.
+     - Charge per conversion, peak current and the dip of each reference in the datasheet.
+     - stage_short's vrefp and vrefn figures; datasheet, "Interface".
    * - R29
      - minor
      - The gain moves by 0.21 to 0.34% per 10 mV of vcmx just below 1.05 V, and no vcmx
        tolerance is given.
-     - A tolerance to be stated in the datasheet.
-     - Not built yet.
+     - The datasheet gives the gain's slope against vcmx at the extremes and the vcmx tolerance
+       that keeps the gain row's margin.
+     - stage_short runs at vcmx 1.04 and 1.06 V; datasheet, "Interface".
    * - R30
      - serious
      - alpha1 taken from the samples under the gate has no drive, because the dither shifts a
@@ -351,8 +363,8 @@ blocks that are not drawn yet stand in ``signoff/pending`` with their locked lim
        configurations one after another, and a power measurement over the whole record would add
        gigabytes of activity.
      - The configurations run side by side in ``make signoff``, each verdict checked. The power
-       activity comes from a window of 2^16 cycles in the last gear. The drawn blocks and the
-       supply row are not built yet.
+       activity comes from a window of 2^16 cycles in the last gear. The supply row runs four held
+       levels at two supplies, about half a CPU-minute a corner.
      - The CPU and wall time that ``.ci/run`` prints. gmr_amp took 11 s and nempipe 14 min 56 s
        side by side in the clean-clone run.
    * - R35
@@ -360,7 +372,9 @@ blocks that are not drawn yet stand in ``signoff/pending`` with their locked lim
      - A block configuration that simulates the other drawn blocks as schematics runs them
        without the wire loads that were removed when they were drawn.
      - A block configuration lists every drawn block that its bench touches, with its layout key.
-     - Not built yet: the four block configurations. Listed in ``signoff/pending``.
+     - ``signoff/cdac.toml`` and ``signoff/bias_mirror.toml`` list all five blocks,
+       ``signoff/comparator.toml`` and ``signoff/ladder.toml`` both comparator and ladder, and
+       ``signoff/gmr_amp.toml`` the amplifier and the bias that amp_sweep biases it from.
    * - R36
      - minor
      - A 100,000 um^2 core at the flow's 40% utilisation leaves 40,000 um^2 for cells, while the

@@ -9,9 +9,10 @@ The amplifier's gain drift, HD2 and HD3 are corrected after the stage by a LUT a
 precomputation calibration with no multiplier in the conversion path ("A Low-Cost and Low-Latency
 Inter-Stage Nonlinearity Error Calibration Algorithm for Pipelined ADCs", Electronics Letters,
 2025, sections 2 and 3), in one SystemVerilog module, `rtl/nempipe_cal.sv`. The stage is built as
-transistors, and the amplifier core is drawn, extracted and simulated in the stage. A Widlar copy
-of the reference current sets the amplifier's tail, which holds the stage gain between 3.7 and 4.3
-over process, supply, temperature and the passive corners. A bit-true Python model of the stage,
+transistors, and all five blocks (DAC, comparator, ladder, amplifier core and bias) are drawn by
+short klayout.db scripts, extracted and simulated in the stage. A Widlar copy of the reference
+current sets the amplifier's tail, which holds the stage gain between GAINLOW and GAINHIGH over
+process, supply, temperature and the passive corners. A bit-true Python model of the stage,
 an ideal back end and the calibration takes its parameters from block simulations at each corner,
 judges SNDR, convergence and INL, and writes the record that the logic must match bit for bit.
 

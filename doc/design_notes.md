@@ -233,15 +233,15 @@ costs 0.1% of G, and the ends stayed centred, so the neutralisation was not trim
 ## Crossed corners
 
 This section is written by `make crossed` (benches/crossed.py) and replaced on every run. The last
-run was on 2026-12-20 and took 8.7 min of wall time with 4 simulations at a time.
+run was on 2026-12-20 and took 6.3 min of wall time with 5 simulations at a time.
 
 The 16 crossings are the combinations of the specification's ranges: ss and ff, 1.62 and 1.98 V, -20
 and 85 C, and low and high resistors and capacitors together. Each one is reached from the locked
 corner with the same process and passives (ss_cold for ss with high R and C, ss_hot for ss with low,
 ff_cold and ff_hot likewise for ff), with the supply and temperature set by `signoff sim
 signoff/nempipe.toml BENCH --corner BASE --at vdd=V --at temp=T --samples 0`. Every figure comes
-from the extracted amplifier with the other blocks' schematics and their estimated wire loads, at
-nominal devices (no mismatch), from one run each of amp_sweep, comp_trip and stage_short.
+from the extractions of the five drawn blocks that the configuration lists, at nominal devices (no
+mismatch), from one run each of amp_sweep, comp_trip and stage_short.
 
 A crossing fails where a bench does not run or a figure misses its specification row (HD2 and HD3 at
 most -44 dBc, stage gain 3.5 to 4.5, trip error at most 30 mV). It misses margin where HD2 or HD3
@@ -253,30 +253,30 @@ devices, so its HD2 here is only the sweep's numerical floor.
 
 | process | supply (V) | temp (C) | R and C | a1 | a2 (1/V) | a3 (1/V^2) | HD2 (dBc) | HD3 (dBc) | output CM (V) | tail (uA) | trip errors 1 to 7 (mV) | worst trip (mV) | stage gain | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | 1.62 | -20 | high | -4.7583 | -3.77e-08 | 5.745 | -190.5 | -55.4 | 0.906 | 78.1 | -1.25 -2.75 -1.75 -0.25 +2.25 +3.25 +1.25 | 3.25 | 4.167 | met |
-| ss | 1.62 | -20 | low | -4.5434 | 9.89e-08 | 6.137 | -181.8 | -54.4 | 0.984 | 92.8 | +1.75 +2.75 +2.25 -0.25 -2.75 -2.75 -1.75 | 2.75 | 3.792 | met |
-| ss | 1.62 | 85 | high | -4.6256 | -4.86e-07 | 9.622 | -168.1 | -50.7 | 0.745 | 90.7 | -2.25 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.099 | met |
-| ss | 1.62 | 85 | low | -4.4588 | -8.28e-07 | 6.187 | -163.1 | -54.2 | 0.837 | 108.3 | +2.25 +3.25 +2.25 -0.25 -2.25 -2.75 -2.25 | 3.25 | 3.776 | met |
-| ss | 1.98 | -20 | high | -4.8993 | -6.56e-07 | 4.421 | -166.0 | -57.9 | 1.206 | 84.6 | -1.25 -2.25 -1.75 +0.25 +2.25 +2.75 +1.75 | 2.75 | 4.315 | met |
-| ss | 1.98 | -20 | low | -4.7518 | -1.81e-06 | 4.592 | -156.9 | -57.3 | 1.248 | 106.8 | +2.25 +3.25 +2.75 -0.25 -2.75 -3.25 -2.25 | 3.25 | 4.029 | met |
-| ss | 1.98 | 85 | high | -4.8077 | 1.39e-07 | 3.862 | -179.3 | -58.9 | 1.060 | 95.3 | -2.25 -3.25 -1.75 +0.25 +2.25 +3.25 +2.25 | 3.25 | 4.260 | met |
-| ss | 1.98 | 85 | low | -4.6643 | -4.27e-07 | 3.836 | -169.3 | -58.7 | 1.117 | 119.4 | +2.75 +3.75 +2.25 -0.25 -2.25 -3.25 -2.75 | 3.75 | 3.996 | met |
-| ff | 1.62 | -20 | high | -4.7068 | 9.32e-08 | 6.092 | -182.6 | -54.8 | 0.939 | 73.7 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.116 | met |
-| ff | 1.62 | -20 | low | -4.5086 | 6.58e-07 | 6.468 | -165.2 | -53.9 | 1.005 | 88.7 | +1.25 +1.25 +1.25 +0.25 -1.25 -1.25 -1.25 | 1.25 | 3.755 | met |
-| ff | 1.62 | 85 | high | -4.5680 | -7.36e-07 | 8.424 | -164.4 | -51.7 | 0.794 | 84.7 | -2.75 -3.75 -2.75 +0.25 +2.75 +4.25 +2.75 | 4.25 | 4.013 | met |
-| ff | 1.62 | 85 | low | -4.4074 | -3.93e-07 | 6.252 | -169.5 | -54.0 | 0.871 | 102.6 | +1.25 +1.75 +1.25 -0.25 -1.25 -1.25 -1.25 | 1.75 | 3.694 | met |
-| ff | 1.98 | -20 | high | -4.8040 | -3.36e-10 | 5.096 | -231.6 | -56.5 | 1.269 | 76.9 | -1.75 -3.25 -2.25 +0.25 +2.25 +3.75 +2.25 | 3.75 | 4.214 | met |
-| ff | 1.98 | -20 | low | -4.6498 | -1.16e-09 | 5.343 | -220.6 | -55.8 | 1.311 | 96.6 | +1.75 +1.75 +1.25 +0.25 -1.25 -1.75 -1.25 | 1.75 | 3.898 | met |
-| ff | 1.98 | 85 | high | -4.7132 | 3.34e-07 | 4.156 | -171.5 | -58.1 | 1.132 | 87.0 | -2.75 -3.75 -2.25 +0.25 +2.75 +4.25 +2.75 | 4.25 | 4.143 | met |
-| ff | 1.98 | 85 | low | -4.5591 | 8.23e-08 | 4.219 | -183.4 | -57.7 | 1.187 | 108.6 | +1.75 +1.75 +1.25 -0.25 -1.25 -1.75 -1.75 | 1.75 | 3.838 | met |
+| ss | 1.62 | -20 | high | -5.0038 | 2.89e-10 | 7.554 | -233.3 | -53.5 | 0.933 | 84.6 | -4.75 -5.25 -3.25 -0.75 +1.75 +2.25 -0.75 | 5.25 | 4.199 | met |
+| ss | 1.62 | -20 | low | -4.8102 | -3.65e-07 | 7.607 | -170.9 | -53.1 | 0.979 | 105.4 | -1.25 +1.25 +1.75 -0.75 -3.75 -3.75 -3.75 | 3.75 | 3.807 | met |
+| ss | 1.62 | 85 | high | -4.8380 | -2.44e-11 | 8.831 | -254.5 | -51.8 | 0.809 | 94.7 | -6.75 -6.75 -4.25 -1.25 +1.75 +2.75 -0.25 | 6.75 | 4.087 | met |
+| ss | 1.62 | 85 | low | -4.6654 | 7.65e-07 | 7.363 | -164.2 | -53.1 | 0.865 | 117.5 | -1.25 +0.25 +0.75 -1.25 -3.25 -4.75 -5.25 | 5.25 | 3.719 | met |
+| ss | 1.98 | -20 | high | -5.0648 | -2.54e-10 | 6.805 | -234.5 | -54.5 | 1.287 | 85.3 | -4.25 -4.25 -3.25 -0.75 +1.75 +2.25 +0.25 | 4.25 | 4.257 | met |
+| ss | 1.98 | -20 | low | -4.8654 | 1.82e-07 | 7.110 | -177.1 | -53.7 | 1.333 | 106.4 | +0.25 +2.25 +2.25 -0.75 -3.75 -4.25 -3.75 | 4.25 | 3.857 | met |
+| ss | 1.98 | 85 | high | -4.9546 | -3.32e-10 | 5.394 | -232.0 | -56.3 | 1.163 | 95.4 | -5.75 -5.75 -3.75 -0.75 +1.75 +2.75 +0.75 | 5.75 | 4.178 | met |
+| ss | 1.98 | 85 | low | -4.7603 | 2.72e-07 | 5.528 | -173.4 | -55.7 | 1.219 | 118.5 | -0.25 +1.75 +1.25 -0.75 -3.25 -4.75 -4.75 | 4.75 | 3.791 | met |
+| ff | 1.62 | -20 | high | -4.9656 | 2.43e-08 | 7.987 | -194.7 | -52.9 | 0.958 | 79.8 | -6.25 -6.25 -4.25 -0.75 +1.75 +2.25 +0.25 | 6.25 | 4.164 | met |
+| ff | 1.62 | -20 | low | -4.7711 | -5.92e-07 | 8.095 | -166.6 | -52.4 | 1.003 | 99.1 | -2.25 -0.75 -0.25 -0.75 -2.25 -3.25 -3.25 | 3.25 | 3.764 | met |
+| ff | 1.62 | 85 | high | -4.7955 | -2.84e-07 | 8.929 | -173.1 | -51.6 | 0.838 | 89.3 | -8.25 -7.75 -5.25 -1.75 +1.25 +2.75 -0.25 | 8.25 | 4.033 | met |
+| ff | 1.62 | 85 | low | -4.6191 | 4.89e-09 | 7.546 | -208.0 | -52.8 | 0.894 | 110.7 | -3.75 -1.75 -1.25 -1.75 -2.25 -3.75 -4.75 | 4.75 | 3.659 | met |
+| ff | 1.98 | -20 | high | -5.0266 | -1.61e-08 | 7.273 | -198.4 | -53.8 | 1.312 | 80.4 | -5.25 -5.75 -3.75 -0.75 +2.25 +2.75 +0.75 | 5.75 | 4.222 | met |
+| ff | 1.98 | -20 | low | -4.8261 | -2.72e-10 | 7.638 | -233.5 | -53.1 | 1.358 | 100.0 | -1.25 +0.25 +0.25 -0.75 -2.25 -3.25 -3.25 | 3.25 | 3.814 | met |
+| ff | 1.98 | 85 | high | -4.9103 | -6.72e-10 | 5.705 | -225.8 | -55.7 | 1.193 | 90.0 | -6.75 -6.75 -4.25 -1.25 +1.75 +2.75 +0.75 | 6.75 | 4.130 | met |
+| ff | 1.98 | 85 | low | -4.7131 | -2.52e-07 | 5.846 | -174.0 | -55.2 | 1.249 | 111.5 | -1.75 -0.25 -0.25 -1.25 -2.25 -3.75 -4.25 | 4.25 | 3.735 | met |
 
 Extremes over the crossings that ran:
 
-- highest HD2 (dBc): -156.9 (ss_1.98v_-20c_low)
-- highest HD3 (dBc): -50.68 (ss_1.62v_85c_high)
-- lowest stage gain: 3.694 (ff_1.62v_85c_low)
-- highest stage gain: 4.315 (ss_1.98v_-20c_high)
-- largest trip error (mV): 4.25 (ff_1.62v_85c_high)
+- highest HD2 (dBc): -164.2 (ss_1.62v_85c_low)
+- highest HD3 (dBc): -51.64 (ff_1.62v_85c_high)
+- lowest stage gain: 3.659 (ff_1.62v_85c_low)
+- highest stage gain: 4.257 (ss_1.98v_-20c_high)
+- largest trip error (mV): 8.25 (ff_1.62v_85c_high)
 <!-- crossed corners: end -->
 
 ## Calibration schedule
@@ -1369,3 +1369,62 @@ generic res_high_po at that width. On the extracted bias supply_gain reads 0.047
 are 4.24 mV and 17.6 uV at ss_cold, 5.11 mV and 27.6 uV at ff_hot. supply_gain at reltol 1e-4
 instead of the bench's 1e-3 gave 0.0477 against 0.0468 at tt and 0.0856 against 0.0862 at ss_hot,
 for twice the CPU time (about 76 against 35 CPU-s a corner).
+
+## The stage on five drawn blocks
+
+Once the DAC, comparator, ladder and bias were drawn, `signoff/nempipe.toml` gave each its layout
+key, so every stage, amplifier, comparator and model row runs on five extractions, while the stage
+top keeps its estimates for the wires between blocks. The figures below are from `signoff sim
+signoff/nempipe.toml BENCH --corner C` on the merged sources, one bench at a time.
+
+### Gain centred again
+
+With all five blocks extracted, stage_short read 3.899 (tt), 4.069 (ss_cold), 3.663 (ss_hot), 4.094
+(ff_cold) and 3.666 (ff_hot), and 3.956 at ss, 85 C, 1.62 V with high R and C. The DAC's top-plate
+wiring takes about 4% off beta, so the low corners had only 4.7% left to the row's 3.5.
+
+- **Loads 3% longer: the hot crossing's HD3 failed.** amp_sweep with 20 mismatch samples at ss,
+  85 C, 1.62 V, high R and C read -30.6 dBc at worst, with 9 samples past -44. With the loads as
+  they were it still read -33.9 dBc (3 samples past). The tail current spreads from 90 to 107 uA
+  over the samples (sigma 4.2%), and HD3 follows the output common mode at about 1 dB per 10 mV
+  once it falls below about 0.68 V, where the pair leaves saturation at the sweep's ends. The
+  spread comes mostly from the reference device xtr (3/0.5 um), whose V_T mismatch of about 4 mV
+  moves the whole tail. The old fold had held the tail at 1.62 V about 3% lower by its own
+  compression, which is the supply sensitivity that the bias repair removed.
+- **R_S 15% and the loads 7% lower.** For the same gain a lower (gm + gmb) R_S/2 needs less load,
+  so the drop on the loads falls. The hot crossings read -44.47 dBc (ss) and -44.41 dBc (ff) at
+  worst, met by less than 0.5 dB.
+- **R_S 20% and the loads 11% lower (kept).** The hot crossings read -46.6 and -46.5 dBc at worst,
+  and amp_hd3 at ss_cold -52.9 dBc over 20 samples (-53.4 in the clean-clone run before the
+  blocks were drawn). stage_short gives 4.003 (tt), 4.199 (ss_cold), 3.719 (ss_hot), 4.222
+  (ff_cold), 3.735 (ff_hot) and 4.087 at the ss hot crossing, 6.3% above the low limit and 6.2%
+  below the high one at the extremes. power reads 229.7 uW at tt. The lower load also lowers the
+  gain's supply slope, because the pair's output resistance now loads a smaller R_L: supply_gain
+  reads 0.039 (tt), 0.059 (ss_cold), 0.076 (ss_hot), 0.028 (ff_cold) and 0.039 (ff_hot) % per
+  10 mV, still above the row's 0.05 at the two ss corners.
+
+### Probes inside an extracted cell
+
+The model bench stopped at tt with a singular matrix at node xcdac.xg3.bp. The noise deck reads
+the DAC's bottom plates by their schematic paths (xcdac.xg1.bp), which signoff renames to the
+extraction's flat nets (xcdac.xg1_bp) in the decks that it runs, but the model bench builds its
+own copy of the deck, where the old name made a new floating node. `benches/blocks.py` now renames
+such probes for every cell that the netlist gives as extracted, and fails on a probe whose flat
+net is missing. The model bench then read SNDR 64.7 dB, convergence at 1,507,328 samples and INL
+0.29 LSB at tt, and model_match 0.246 mV rms.
+
+### Faults on drawn blocks
+
+The dither fault patched only the DAC's schematic. With the DAC drawn, that copy would have failed
+LVS rather than the convergence row it is aimed at, so the patch now makes the same slip in
+`layout/cdac.py` (the dither unit's vcm switches on ph2), and its entry rebuilds the layout. The
+patched schematic and layout match in LVS. The DAC's own layout fault (a unit of group 5 on group
+4's bottom-plate line) is caught by its configuration's LVS.
+
+### Comparator row on the extraction
+
+comp_error with 30 mismatch samples at ss_hot, the corner of the largest error, reads 22.0 mV
+(3 sigma) with both the comparator and the ladder extracted, against 22.4 mV on the schematics in
+the clean-clone run before. The extraction shifts each nominal trip by up to 5 mV (section
+"Comparator and ladder layout"), and the mismatch draws differ between the two netlists, so the
+figures agree within the statistic's spread of 30 samples.
