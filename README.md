@@ -11,7 +11,7 @@ Inter-Stage Nonlinearity Error Calibration Algorithm for Pipelined ADCs", Electr
 2025, sections 2 and 3), in one SystemVerilog module, `rtl/nempipe_cal.sv`. The stage is built as
 transistors, and all five blocks (DAC, comparator, ladder, amplifier core and bias) are drawn by
 short klayout.db scripts, extracted and simulated in the stage. A Widlar copy of the reference
-current sets the amplifier's tail, which holds the stage gain between GAINLOW and GAINHIGH over
+current sets the amplifier's tail, which holds the stage gain between 3.66 and 4.26 over
 process, supply, temperature and the passive corners. A bit-true Python model of the stage,
 an ideal back end and the calibration takes its parameters from block simulations at each corner,
 judges SNDR, convergence and INL, and writes the record that the logic must match bit for bit.
