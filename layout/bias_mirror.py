@@ -1,7 +1,4 @@
-import argparse
-import os
-
-from canvas import RES_HEAD, SD, Canvas, picture
+from canvas import RES_HEAD, SD, Canvas, draw
 
 # DEVICE SIZES (um), as in cells/bias_mirror.sp
 WIDLAR_W, WIDLAR_L = 4.0, 4.0    # one unit: xm1 is one, xm2 two
@@ -248,17 +245,5 @@ def build():
     return cv
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw bias_mirror.")
-    parser.add_argument("--out", default="build/gds/bias_mirror.gds")
-    parser.add_argument("--png", help="also write a picture of the cell")
-    args = parser.parse_args()
-    cv = build()
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    cv.layout.write(args.out)
-    if args.png:
-        picture(args.out, args.png, "layout/bias_mirror.py")
-
-
 if __name__ == "__main__":
-    main()
+    draw(build, "bias_mirror")

@@ -1,3 +1,4 @@
+import argparse
 import os
 import struct
 import zlib
@@ -117,13 +118,17 @@ class Canvas:
         self.box("poly", gx - l / 2, edge, gx + l / 2, edge + sign * neck)
         self.box("poly", gx - head / 2, edge + sign * neck, gx + head / 2, edge + sign * (neck + 0.33))
         yc = edge + sign * (neck + 0.165)
-        self.box("licon", gx - 0.085, yc - 0.085, gx + 0.085, yc + 0.085)
-        self.box("npc", gx - 0.185, yc - 0.185, gx + 0.185, yc + 0.185)
-        self.box("li", gx + pad[0], yc - 0.085, gx + pad[1], yc + 0.085)
-        if metal_x is not None:
-            self.box("mcon", metal_x - 0.085, yc - 0.085, metal_x + 0.085, yc + 0.085)
-            self.box("met1", metal_x - 0.165, yc - 0.145, metal_x + 0.165, yc + 0.145)
+        self.poly_contact(gx, yc, pad, metal_x)
         return yc
+
+    def poly_contact(self, x, y, pad=(-0.085, 0.085), metal_x=None):
+        """licon on poly at (x, y) with a li pad over x + pad, and mcon with a met1 pad at metal_x."""
+        self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("li", x + pad[0], y - 0.085, x + pad[1], y + 0.085)
+        if metal_x is not None:
+            self.box("mcon", metal_x - 0.085, y - 0.085, metal_x + 0.085, y + 0.085)
+            self.box("met1", metal_x - 0.165, y - 0.145, metal_x + 0.165, y + 0.145)
 
     def tap(self, x0, y0, x1, y1, ntap=False, metal=True):
         self.box("tap", x0, y0, x1, y1)
@@ -188,3 +193,16 @@ def picture(gds, png, source, size=(600, 880)):
     data = open(png, "rb").read()
     with open(png, "wb") as out:
         out.write(data[:33] + chunk + data[33:])
+
+
+def draw(build, cell):
+    """Command line of a layout script: build()'s cell to --out, and with --png a picture of it."""
+    parser = argparse.ArgumentParser(description=f"Draw {cell}.")
+    parser.add_argument("--out", default=f"build/gds/{cell}.gds")
+    parser.add_argument("--png", help="also write a picture of the cell")
+    args = parser.parse_args()
+    cv = build()
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+    cv.layout.write(args.out)
+    if args.png:
+        picture(args.out, args.png, f"layout/{cell}.py")

@@ -1,7 +1,4 @@
-import argparse
-import os
-
-from canvas import ENDCAP, SD, Canvas, picture
+from canvas import ENDCAP, SD, Canvas, draw
 
 # UNITS (um), as in cells/cdac.sp
 UNIT = 2.64
@@ -593,17 +590,5 @@ def build():
     return cv
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw cdac.")
-    parser.add_argument("--out", default="build/gds/cdac.gds")
-    parser.add_argument("--png", help="also write a picture of the cell")
-    args = parser.parse_args()
-    cv = build()
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    cv.layout.write(args.out)
-    if args.png:
-        picture(args.out, args.png, "layout/cdac.py")
-
-
 if __name__ == "__main__":
-    main()
+    draw(build, "cdac")

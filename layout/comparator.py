@@ -1,9 +1,6 @@
-import argparse
-import os
-
 import klayout.db as db
 
-from canvas import ENDCAP, RES_HEAD, SD, Canvas, picture
+from canvas import ENDCAP, RES_HEAD, SD, Canvas, draw
 
 # DEVICE SIZES (um), as in cells/comparator.sp
 PAIR_W, PAIR_L = 4.0, 0.5        # one finger; each input device has two
@@ -48,16 +45,6 @@ def device(cv, gates, y, w, l, pmos=False):
     return strips
 
 
-def poly_contact(cv, x, y, pad=(-0.085, 0.085), metal_x=None):
-    """licon on poly at (x, y) with a li pad over x + pad, and mcon with a met1 pad at metal_x."""
-    cv.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    cv.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    cv.box("li", x + pad[0], y - 0.085, x + pad[1], y + 0.085)
-    if metal_x is not None:
-        cv.box("mcon", metal_x - 0.085, y - 0.085, metal_x + 0.085, y + 0.085)
-        cv.box("met1", metal_x - 0.165, y - 0.145, metal_x + 0.165, y + 0.145)
-
-
 def both(cv, draw):
     """Draw a left-half shape and its mirror image."""
     for trans in (db.DCplxTrans(), MIRROR):
@@ -82,7 +69,7 @@ def build():
     tail = device(cv, [-0.22, 0.22], y_tail, TAIL_W, TAIL_L)
     cv.box("poly", -0.6, y_tail - 0.6, 0.6, y_tail - 0.1)
     strobe_y = y_tail - 0.435
-    poly_contact(cv, 0.0, strobe_y)
+    cv.poly_contact(0.0, strobe_y)
     cv.via("li", "met3", 0.0, strobe_y)
     for sx in (tail[0], tail[2]):
         cv.box("met1", sx - 0.115, 0.25, sx + 0.115, y_tail + 0.1)
@@ -345,17 +332,5 @@ def build():
     return cv
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw comparator.")
-    parser.add_argument("--out", default="build/gds/comparator.gds")
-    parser.add_argument("--png", help="also write a picture of the cell")
-    args = parser.parse_args()
-    cv = build()
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    cv.layout.write(args.out)
-    if args.png:
-        picture(args.out, args.png, "layout/comparator.py")
-
-
 if __name__ == "__main__":
-    main()
+    draw(build, "comparator")

@@ -1,7 +1,4 @@
-import argparse
-import os
-
-from canvas import RES_HEAD, SD, Canvas, picture, snap
+from canvas import RES_HEAD, SD, Canvas, draw, snap
 
 # DEVICE SIZES (um), as in cells/gmr_amp.sp
 PAIR_W, PAIR_L = 12.0, 0.3
@@ -347,17 +344,5 @@ def build():
     return cv
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw gmr_amp.")
-    parser.add_argument("--out", default="build/gds/gmr_amp.gds")
-    parser.add_argument("--png", help="also write a picture of the cell")
-    args = parser.parse_args()
-    cv = build()
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    cv.layout.write(args.out)
-    if args.png:
-        picture(args.out, args.png, "layout/gmr_amp.py")
-
-
 if __name__ == "__main__":
-    main()
+    draw(build, "gmr_amp")

@@ -1,7 +1,4 @@
-import argparse
-import os
-
-from canvas import RES_HEAD, Canvas, picture
+from canvas import RES_HEAD, Canvas, draw
 
 # DEVICE SIZES (um), as in cells/ladder.sp
 SEGMENT_W, SEGMENT_L = 1.41, 20.5
@@ -83,17 +80,5 @@ def build():
     return cv
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw ladder.")
-    parser.add_argument("--out", default="build/gds/ladder.gds")
-    parser.add_argument("--png", help="also write a picture of the cell")
-    args = parser.parse_args()
-    cv = build()
-    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
-    cv.layout.write(args.out)
-    if args.png:
-        picture(args.out, args.png, "layout/ladder.py")
-
-
 if __name__ == "__main__":
-    main()
+    draw(build, "ladder")
