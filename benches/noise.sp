@@ -20,8 +20,11 @@ rsign sign vinn 200
 
 * PHASES AND CODE: n = 7 and dither high, the largest DAC swing
 * The pulses serve the common-mode transient and the dc values the small-signal runs, which start in phi1.
-vphi1_src phi1_ideal 0 dc {vdd} pulse(0 {vdd} 0 0.1n 0.1n 44.9n 100n)
-vphi1e_src phi1e_ideal 0 dc {vdd} pulse(0 {vdd} 0 0.1n 0.1n 43.9n 100n)
+* phi1 and phi1e start high, so that the transient's operating point already tracks. Pulses that rose
+* at t = 0 left the bottom plates floating at the operating point, and with the DAC extracted the
+* transient stopped in its first femtoseconds at ss_cold and ff_hot (timestep too small at vrefp).
+vphi1_src phi1_ideal 0 dc {vdd} pulse({vdd} 0 44.95n 0.1n 0.1n 54.9n 100n)
+vphi1e_src phi1e_ideal 0 dc {vdd} pulse({vdd} 0 43.95n 0.1n 0.1n 55.9n 100n)
 vphi2_src phi2_ideal 0 dc 0 pulse(0 {vdd} 50n 0.1n 0.1n 44.9n 100n)
 rphi1 phi1_ideal phi1 100
 rphi1e phi1e_ideal phi1e 100
@@ -73,10 +76,15 @@ set wr_singlescale
 save v(topp) v(topn)
 alter vsigp dc=$&inp_mid
 alter vsign dc=$&inn_mid
+* Gear integration at the stage benches' reltol of 1e-3. With the DAC extracted, trapezoidal
+* integration stopped this transient in its first femtoseconds at one corner or another (timestep too
+* small at vrefp), at either tolerance. The level it finds needs only millivolts.
+option reltol=1e-3 method=gear
 tran 1n 300n 0 2n
 meas tran topp_phi2_v find v(topp) at=294n
 meas tran topn_phi2_v find v(topn) at=294n
 let top_cm = (topp_phi2_v + topn_phi2_v) / 2
+option reltol=1e-4 method=trap
 set hold_cm = $&top_cm
 wrdata noise_tran.txt v(topp) v(topn)
 alter vsigp dc=$&input_cm
