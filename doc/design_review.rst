@@ -261,8 +261,9 @@ model's calibration loop. Where a cover names a part that is not built yet, it s
        loads were then lowered by 20% and 11%, which centres the gain with the drawn DAC and
        keeps the pair's headroom at the hot crossing (design notes, "Bias repairs and layout" and
        "The stage on five drawn blocks").
-     - Project row gain_supply (supply_gain bench, at most 0.05% per 10 mV at every corner). It
-       is missed at the two ss corners, where the input pair's output resistance against the
+     - Project row gain_supply (supply_gain bench, at most 0.05% per 10 mV at every corner):
+       0.039 to 0.076% per 10 mV over the corners in the clean-clone run, against 0.47% at
+       ss_cold before the repair. It is missed at the two ss corners, where the input pair's output resistance against the
        load moves the gain, and stands in ``signoff/pending`` with its best figure and four
        recorded attempts. The stage rows and amp_hd3_hot_high_r cover the recentring.
    * - R24
@@ -365,8 +366,11 @@ model's calibration loop. Where a cover names a part that is not built yet, it s
      - The configurations run side by side in ``make signoff``, each verdict checked. The power
        activity comes from a window of 2^16 cycles in the last gear. The supply row runs four held
        levels at two supplies, about half a CPU-minute a corner.
-     - The CPU and wall time that ``.ci/run`` prints. gmr_amp took 11 s and nempipe 14 min 56 s
-       side by side in the clean-clone run.
+     - The CPU and wall time that ``.ci/run`` prints. With the five blocks drawn the clean-clone run
+       took 260.8 CPU-minutes and 49.0 minutes on 8 cores, over the budget: simulating the
+       extractions made the stage ramp, model_match and the comparator row about twice as
+       costly, which the plan's estimate of 15 CPU-minutes left out (design notes, "Clean-clone
+       runs on five drawn blocks").
    * - R35
      - minor
      - A block configuration that simulates the other drawn blocks as schematics runs them

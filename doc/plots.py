@@ -56,7 +56,7 @@ def residue_plot(folder, out):
     error.set_xlabel("differential input at 44 ns (V)")
     error.set_ylabel("rebuilt input error (mV)")
     error.grid(alpha=0.3)
-    figure.suptitle("stage_ramp, extracted amplifier, 128 samples with dither", fontsize=10)
+    figure.suptitle("stage_ramp, five extracted blocks, 128 samples with dither", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -79,7 +79,7 @@ def hd_plot(folder, out):
     axis.set_ylabel("dBc at 75 mV")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    axis.set_title("amp_sweep, extracted amplifier, 20 mismatch samples a corner", fontsize=10)
+    axis.set_title("amp_sweep, extracted amplifier and bias, 20 mismatch samples a corner", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -27,61 +27,71 @@ judges SNDR, convergence and INL, and writes the record that the logic must matc
 ## Results
 
 From one `.ci/run` on a clean clone of the sources as committed here (`make check`: `signoff run`
-on `signoff/gmr_amp.toml` and `signoff/nempipe.toml` side by side, ngspice 45, SKY130A, 8 cores).
-`make check` took 135.7 CPU-minutes and 30.3 minutes of wall time, as `.ci/run` prints it. The
-machine was about twice as slow as in the earlier run that read 70.4 CPU-minutes: the sources before
-the estimators at the limits read 138.9 CPU-minutes and 27.4 minutes on it in the same evening
-(design notes, "Clean-clone runs").
-gmr_amp ended SIGNOFF PASS in 18 s. nempipe ended SIGNOFF OPEN in 28 min 44 s, because the
-calibration logic's power row (cal_power) is missed and stands in `signoff/pending` with its best
-figure. Every other row of both configurations is met. The amplifier (gmr_amp) is simulated from
-its capacitance-only extraction in every stage and amplifier row. The other four cells are
-schematics with estimated wire loads, and they stand in `signoff/pending` as blocks not drawn yet.
-Model rows run the bit-true model at the block parameters that the model bench simulates at each
-corner. Corner figures are nominal unless the row runs mismatch samples.
+on the six configurations of `signoff/` side by side, ngspice 45, SKY130A, 8 cores). `make check`
+took 260.8 CPU-minutes and 49.0 minutes of wall time, as `.ci/run` prints it, over the 150
+CPU-minutes and 30 minutes that CI is held to (see below). nempipe ended SIGNOFF OPEN in 47 min
+29 s, because two rows are missed and stand in `signoff/pending` with their best figures: the
+gain's supply slope (gain_supply) and the calibration logic's power (cal_power). The five block
+configurations ended SIGNOFF PASS (cdac in 3 min 47 s, bias_mirror 3 min 32 s, comparator 1 min
+31 s, ladder 1 min 33 s, gmr_amp 58 s). Every other row is met. All five blocks are drawn, and
+every stage, amplifier, comparator and model row runs on their capacitance-only extractions, with
+estimated loads only on the wires between blocks. Model rows run the bit-true model at the block
+parameters that the model bench simulates at each corner. Corner figures are nominal unless the
+row runs mismatch samples.
 
 | row | figure | limit | result | status | source |
 |---|---|---|---|---|---|
-| function_tt | stage_ramp.bad_samples | 0 | 0 | met | extracted amplifier, tt |
-| function | stage_ramp.bad_samples | 0 | 0 at all five corners | met | extracted amplifier, five corners |
-| residue_swing | stage_ramp.residue_peak_v | at most 0.6 V | 0.396 V (ff_cold) | met | extracted amplifier, five corners |
-| residue_gain | stage_ramp.gain | 3.5 to 4.5 | 4.081 (tt), 4.171 (ss_cold), 3.778 (ss_hot), 4.218 (ff_cold), 3.843 (ff_hot) | met | extracted amplifier, five corners |
-| analog_power | power.analog_uw | at most 300 uW | 221.8 uW (digital 12.1 uW) | met | extracted amplifier, tt |
-| amp_hd2 | amp_sweep.hd2_dbc | at most -44 dBc | -64.6 dBc worst (ss_hot) | met | extracted amplifier, 20 samples at five corners |
-| amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -53.4 dBc worst (ss_cold) | met | extracted amplifier, 20 samples at five corners |
-| comp_error | comp_trip.error_mv | at most 30 mV, 3 sigma | 18.8 (tt), 20.8 (ss_cold), 22.4 (ss_hot), 20.1 (ff_cold), 19.5 (ff_hot) | met | schematic, 30 samples at five corners |
-| sndr | model.sndr_db | at least 57 dB | 64.76 (tt), 65.60 (ss_cold), 63.97 (ss_hot), 65.41 (ff_cold), 63.69 (ff_hot) | met | model at each corner's block parameters (extracted amplifier) |
-| convergence | model.converge_samples | at most 2^21 (2097152) | 1376256 (tt), 1310720 (ss_cold), 1507328 (ss_hot), 1310720 (ff_cold), 1245184 (ff_hot) | met | model, worse of the starts 4/3.5 and 4/4.5 |
-| inl | model.inl_lsb | at most 1 LSB at 10 b | 0.25 (tt), 0.36 (ss_cold), 0.23 (ss_hot), 0.30 (ff_cold), 0.30 (ff_hot) | met | model, ramp histogram of 2^17 samples |
-| model_limits_sndr | model_limits.sndr_db | at least 57 dB | 62.78 dB worst (G = 3.5, HD2 positive, HD3 compressive, 30 mV alternating, from 4/4.5) | met | model alone, 24 stages at the specification's limits from both starts, bank at 2^21 samples |
-| model_limits_convergence | model_limits.converge_samples | at most 2^21 (2097152) | 1835008 worst | met | model alone, the same 24 stages by the R12 rule |
-| model_limits_inl | model_limits.inl_lsb | at most 1 LSB at 10 b | 0.63 worst | met | model alone, the same 24 stages, bank at 2^21 samples |
-| model_match | model_match.residue_rms_mv | at most 2 mV | 0.235 mV rms | met | extracted amplifier against the stage model, tt |
+| function_tt | stage_ramp.bad_samples | 0 | 0 | met | five extracted blocks, tt |
+| function | stage_ramp.bad_samples | 0 | 0 at all five corners | met | five extracted blocks, five corners |
+| residue_swing | stage_ramp.residue_peak_v | at most 0.6 V | 0.396 V (ff_cold) | met | five extracted blocks, five corners |
+| residue_gain | stage_ramp.gain | 3.5 to 4.5 | 4.006 (tt), 4.202 (ss_cold), 3.720 (ss_hot), 4.226 (ff_cold), 3.736 (ff_hot) | met | five extracted blocks, five corners |
+| analog_power | power.analog_uw | at most 300 uW | 229.7 uW (digital 25.7 uW) | met | five extracted blocks, tt |
+| amp_hd2 | amp_sweep.hd2_dbc | at most -44 dBc | -61.6 dBc worst (ss_cold) | met | extracted amplifier and bias, 20 samples at five corners |
+| amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -51.5 dBc worst (ss_hot) | met | extracted amplifier and bias, 20 samples at five corners |
+| comp_error | comp_trip.error_mv | at most 30 mV, 3 sigma | 22.1 (tt), 24.8 (ss_cold), 22.0 (ss_hot), 24.0 (ff_cold), 20.5 (ff_hot) | met | extracted comparators and ladder, 30 samples at five corners |
+| sndr | model.sndr_db | at least 57 dB | 64.74 (tt), 65.81 (ss_cold), 63.47 (ss_hot), 65.55 (ff_cold), 63.53 (ff_hot) | met | model at each corner's block parameters (five extracted blocks) |
+| convergence | model.converge_samples | at most 2^21 (2097152) | 1507328 (tt), 1310720 (ss_cold), 1835008 (ss_hot), 1179648 (ff_cold), 1507328 (ff_hot) | met | model, worse of the starts 4/3.5 and 4/4.5 |
+| inl | model.inl_lsb | at most 1 LSB at 10 b | 0.29 (tt), 0.21 (ss_cold), 0.35 (ss_hot), 0.28 (ff_cold), 0.30 (ff_hot) | met | model, ramp histogram of 2^17 samples |
+| model_match | model_match.residue_rms_mv | at most 2 mV | 0.246 mV rms | met | five extracted blocks against the stage model, tt |
 | cal_bit_true | cal_rtl.mismatches | 0 | 0 over 2105379 samples and 30544 coefficient changes | met | Verilator against the model's record, which crosses every change of gear |
 | cal_reset | cal_reset.unknown_outputs | 0 | 0 | met | Icarus, X on every input during reset |
 | cal_route | cal_flow.route_violations | 0 | 0 | met | stock flow, sky130hd, 5690 cells |
 | cal_setup | cal_flow.setup_slack_ns | at least 0 | 24.86 ns | met | routed, slow and fast Liberty, 5% derate |
 | cal_hold | cal_flow.hold_slack_ns | at least 0 | 0.098 ns | met | routed, slow and fast Liberty, 5% derate |
+| function_short | stage_short.bad_samples | 0 | 0 | met | five extracted blocks, tt |
+| gain_supply | supply_gain.gain_pct_per_10mv | at most 0.05% per 10 mV | 0.039 (tt), 0.059 (ss_cold), 0.076 (ss_hot), 0.028 (ff_cold), 0.039 (ff_hot) | missed, pending | five extracted blocks, four held levels at vdd -+ 20 mV |
+| amp_hd3_hot_high_r | amp_sweep.hd3_dbc | at most -44 dBc | -46.6 (ss), -46.5 (ff) dBc worst | met | extracted amplifier and bias, 20 samples at 85 C, 1.62 V, high R and C |
+| convergence_tt | model.converge_samples | at most 2^21 | 1507328 | met | model, tt |
+| model_limits_sndr | model_limits.sndr_db | at least 57 dB | 62.78 dB worst | met | model alone, 24 stages at the specification's limits from both starts, bank at 2^21 samples |
+| model_limits_convergence | model_limits.converge_samples | at most 2^21 (2097152) | 1835008 worst | met | model alone, the same 24 stages by the R12 rule |
+| model_limits_inl | model_limits.inl_lsb | at most 1 LSB at 10 b | 0.63 worst | met | model alone, the same 24 stages, bank at 2^21 samples |
 | cal_power | cal_flow.power_uw | at most 200 uW | 308.8 uW | missed, pending | routed logic, typical Liberty, gate-level activity of 2^16 samples in the last gear |
 | cal_cell_area | cal_flow.cell_area_um2 | at most 50000 um^2 | 49,864 um^2 | met | routed logic, cells without fill and decap |
-| sndr_stretch | model.sndr_db | at least 60 dB | 63.69 dB worst (ff_hot) | met, stretch | model |
-| noise_stretch | noise.input_uv | at most 150 uV rms | 210 (tt), 182 (ss_cold), 233 (ss_hot), 190 (ff_cold), 245 (ff_hot) | missed, stretch | .noise estimate, extracted amplifier, five corners |
-| gmr_amp amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -57.0 (tt), -55.4 (ss_cold), -57.7 (ff_hot) | met | extracted amplifier alone, nominal |
-| gmr_amp drc, lvs | | 0 errors, match | 0 errors (KLayout and Magic), match | met | drawn amplifier, 4416 um^2 |
+| sndr_stretch | model.sndr_db | at least 60 dB | 63.47 dB worst (ss_hot) | met, stretch | model |
+| noise_stretch | noise.input_uv | at most 150 uV rms | 206 (tt), 180 (ss_cold), 231 (ss_hot), 186 (ff_cold), 242 (ff_hot) | missed, stretch | .noise estimate, five extracted blocks |
+| cdac function | stage_short.bad_samples | 0 | 0 at tt, ss_cold and ff_hot | met | five extracted blocks |
+| bias_mirror residue_gain | stage_short.gain | 3.5 to 4.5 | 4.003 (tt), 4.199 (ss_cold), 3.735 (ff_hot) | met | five extracted blocks |
+| comparator and ladder comp_error | comp_trip.error_mv | at most 30 mV | 3.75 (tt), 5.25 (ss_cold), 4.25 (ff_hot) | met | extracted comparators and ladder, nominal |
+| gmr_amp amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -54.4 (tt), -53.5 (ss_cold), -55.2 (ff_hot) | met | extracted amplifier and bias, nominal |
+| drc, lvs of the five blocks | | 0 errors, match | 0 errors (KLayout and Magic), match | met | cdac 7,927, comparator 904, ladder 1,551, gmr_amp 3,891, bias_mirror 5,893 um^2 |
 
-The project's own configuration adds eight rows. function_short (stage_short.bad_samples, 0 at tt
+The project's own configuration adds nine rows. function_short (stage_short.bad_samples, 0 at tt
 on 12 held levels) gives the comparator fault a short check. convergence_tt is the convergence row
-at tt alone (1376256 samples), so that the dither fault reruns one model run rather than five.
-The three model_limits rows run the model alone on 24 stages at the specification's limits (gain
-3.5 and 4.5, HD2 and HD3 of -44 dBc of both signs, comparator errors of 30 mV alternating or two
-seeded draws of 10 mV sigma, 200 uV of noise) from both starts, and judge the bank in use after
-2^21 samples. There alpha3 lies within 18% of the value that a scan finds best for SNDR.
+at tt alone, so that the dither fault reruns one model run rather than five. The three
+model_limits rows run the model alone on 24 stages at the specification's limits (gain 3.5 and
+4.5, HD2 and HD3 of -44 dBc of both signs, comparator errors of 30 mV alternating or two seeded
+draws of 10 mV sigma, 200 uV of noise) from both starts, and judge the bank in use after 2^21
+samples. There alpha3 lies within 18% of the value that a scan finds best for SNDR.
 amp_hd3_hot_high_r keeps the headroom case of the crossed corners: amp_hd3 with 20 samples at ss
-and ff with high R and C, 85 C and 1.62 V, where it reads -47.6 dBc at worst against -44.
-cal_power and cal_cell_area hold the calibration logic to 200 uW and 50,000 um^2 of cells. The 16
-crossings of the specification's ranges are run outside CI by `make crossed` (design notes,
-"Crossed corners"), and all of them meet the rows at nominal devices, with the gain between 3.69
-and 4.32.
+and ff with high R and C, 85 C and 1.62 V. gain_supply holds the stage gain's change between
+vdd - 20 mV and vdd + 20 mV to 0.05% per 10 mV at every corner, from four held levels at each
+supply. It is missed at the two ss corners, where the input pair's output resistance against the
+load moves the gain, and stands in `signoff/pending` with four recorded attempts. cal_power and
+cal_cell_area hold the calibration logic to 200 uW and 50,000 um^2 of cells. Each block's own
+configuration judges one row on it at tt, ss_cold and ff_hot, with every drawn block that its
+bench touches extracted. The 16 crossings of the specification's ranges are run outside CI by
+`make crossed` (design notes, "Crossed corners"), and all of them meet the rows at nominal
+devices, with the gain between 3.66 and 4.26.
 
 alpha1 takes every sample, alpha3 the samples above 224 LSB12, where the residue's density ends,
 and a quarter of each alpha3 step is taken off alpha1, so that the two loops see the amplifier's
@@ -100,20 +110,27 @@ notes, "Calibration logic power" and "Calibration logic for the new gears").
 The planted faults are caught. Comparator 2 with its threshold taps swapped
 (`tests/faults/comparator_taps_swapped.patch`) fails function_short, and neutralising devices drawn
 to the output on their own side (`tests/faults/neutralisation_same_side.patch`) fail the
-amplifier's LVS. The dither unit's vcm switches on phi2 instead of phi1
-(`tests/faults/dither_on_vcm_in_phi2.patch`) take the alpha1 loop's signal, so neither start
-settles and convergence_tt fails (4259840 samples at tt in a trial run, SNDR 17 dB). The
-alpha2 gate one bit too low in the RTL (`tests/faults/cal_gate_one_bit_low.patch`) fails
-cal_bit_true. The noise figure is an estimate from .noise in each phase. Its kT/C part is 92 to
-139 uV and its amplifier part 157 to 201 uV, which includes the input pair's flicker noise down to
-1 kHz.
+amplifier's LVS. A unit of group 5 drawn onto group 4's bottom-plate line in the DAC
+(`tests/faults/cdac_unit_on_next_line.patch`) fails the DAC's LVS. The dither unit's vcm switches
+on phi2 instead of phi1, in the DAC's schematic and its layout alike
+(`tests/faults/dither_on_vcm_in_phi2.patch`), take the alpha1 loop's signal, so neither start
+settles and convergence_tt fails (4259840 samples at tt in a trial run, SNDR 17.7 dB). The alpha2
+gate one bit too low in the RTL (`tests/faults/cal_gate_one_bit_low.patch`) fails cal_bit_true.
+The noise figure is an estimate from .noise in each phase. Its kT/C part is 87 to 131 uV and its
+amplifier part 158 to 203 uV, which includes the input pair's flicker noise down to 1 kHz.
 
-The largest CPU items of that run were the calibration flow with its power run (35.5 CPU-min, of
-which detailed routing 22.9), the comparator row's 150 searches (36.1), the stage ramp at five
-corners (34.4), the model bench at five corners (8.7) and model_match (6.0), with the decks' times
-read from their run folders. model_limits took 1.3 CPU-min and cal_rtl, now in Verilator, 0.7. The
-stage benches run at reltol 1e-3 and the comparator search starts with a doubling reach; each was
-compared with the old method at its worst corner (design notes, "CI time").
+CI misses its budget on this machine. The largest CPU items of the run were the stage ramp at
+five corners (76.9 CPU-min, from the times of its run folders), the comparator row's 150 searches
+(71.9), the calibration flow with its power run (46.1, of which the flow 40.2), the model bench at
+five corners (16.1) and model_match (14.1). stage_ramp, model_match and the comparator row read
+2.2, 2.3 and 2.0 times their figures in the last clean-clone run before the blocks were drawn
+(34.4, 6.0 and 36.1). Part of that is the extractions, whose coupling capacitors make every time
+point dearer: run side by side on a quiet machine, stage_short at tt took 50 CPU-s with the
+comparators and ladder extracted against 40 on schematics, and a comparator search 18.5 against
+13.8 CPU-s. The rest was not separated from the machine's load. cal_flow started 23 minutes into the run, after the
+comparator row's searches, and ran for about 28 minutes, which sets the wall time. The same sources ran at 210 CPU-minutes and 39.5 minutes in an earlier
+run of the same evening in which two model runs and the noise bench stopped early (design notes,
+"Clean-clone runs on five drawn blocks").
 
 The datasheet with ports, timing, the calibration logic, the results by corner and the curves is
 `doc/datasheet.md`. The design notes are in `doc/design_notes.md` and the review of the plan in
@@ -125,14 +142,15 @@ On a fresh machine with the tools below, two commands do the work:
 
 ```
 make sim      # the stage over its 128-sample ramp at tt, about 4 minutes
-make check    # what CI runs: stimulus and record rebuild, amplifier layout, pytest, signoff run
+make check    # what CI runs: stimulus and record rebuild, layouts, pytest, signoff run
 ```
 
 `bash .ci/run` installs the Python packages of `requirements.txt` first and then runs
-`make check`, prints its CPU and wall time, and ends with the pending list. Other targets are `make layout` (the amplifier's GDS in build/gds), `make flow`
+`make check`, prints its CPU and wall time, and ends with the pending list. Other targets are `make layout` (the five blocks' GDS in build/gds), `make flow`
 (the calibration logic through the stock OpenROAD flow, results in build/flow), `make plots` (the
-datasheet's pictures, from the last `signoff run`) and `make crossed` (the 16 crossed corners,
-about 16 minutes with two simulations at a time, written into the design notes).
+datasheet's pictures, from the last `signoff run`), `make crossed` (the 16 crossed corners, about
+6 minutes with five simulations at a time, written into the design notes) and `make startup` (the
+start-up bench at tt, ss_cold and ff_hot, about 10 minutes).
 
 ## Tools
 
@@ -145,8 +163,8 @@ about 16 minutes with two simulations at a time, written into the design notes).
 | Icarus Verilog 13 | the calibration logic's reset test, which needs X |
 | yosys with read_slang, OpenROAD, OpenROAD-flow-scripts under `FLOW_HOME` | the calibration logic through the stock sky130hd flow |
 | Verilator 5 and a C++ compiler | the calibration logic's self-checking bench on the record, and the routed logic's gate-level run that gives the power measurement its activity |
-| KLayout Python module | `layout/gmr_amp.py`, run by the interpreter in `PYTHON_EXE` |
-| Magic, Netgen, KLayout DRC | run by `signoff` for the drawn amplifier's DRC, LVS and extraction |
+| KLayout Python module | the layout scripts in `layout/`, run by the interpreter in `PYTHON_EXE` |
+| Magic, Netgen, KLayout DRC | run by `signoff` for the drawn blocks' DRC, LVS and extraction |
 
 ## Repository
 
@@ -154,13 +172,13 @@ about 16 minutes with two simulations at a time, written into the design notes).
 |---|---|
 | cells | one subcircuit a block: cdac, comparator, ladder, gmr_amp, bias_mirror |
 | stage | the stage top that wires the cells, included by the benches |
-| benches | ngspice decks, their post scripts, the comparator search, the model bench and its block runs, model_match, the crossed-corner runner, `measure/` (the measurements) and the generated dither stimulus |
+| benches | ngspice decks, their post scripts, the comparator search, the model bench and its block runs, model_match, the supply and start-up benches, the crossed-corner runner, `measure/` (the measurements) and the generated dither stimulus |
 | model | the bit-true model: word widths (`formats.py`), stage and back end, calibration, record writer |
 | rtl | the calibration logic, `nempipe_cal.sv` |
 | tb | its benches and their command scripts |
 | flow | the OpenROAD flow configuration, constraints and slack script |
-| layout | the amplifier core as a klayout.db script |
-| signoff | the two configurations (the stage, kind models, and the drawn amplifier, kind analog), the locked limits and the pending list |
+| layout | one klayout.db script a block and their shared primitives (`canvas.py`) |
+| signoff | the stage's configuration (kind models), one configuration of kind analog for each drawn block, the locked limits and the pending list |
 | tests | pytest tests, test inputs in `cases/`, planted faults in `faults/` |
 | doc | datasheet, design notes, design review, plots and their generator |
 

@@ -5,17 +5,18 @@ devices, with the calibration logic that corrects it. A 3-bit flash with one bit
 capacitor DAC subtracts it together with a one-bit dither, and an open-loop dynamic Gm-R amplifier
 multiplies the remainder by about 4 into a 200 fF per side load. The amplifier draws current only in
 the amplify phase. Its tail copies a Widlar current derived from iref, which holds the stage gain
-within 3.69 to 4.32 over process, supply, temperature and the passive corners (`make crossed`,
-extracted amplifier, nominal devices). What drift, HD2 and HD3 remain are removed after the
+within 3.66 to 4.26 over process, supply, temperature and the passive corners (`make crossed`,
+five extracted blocks, nominal devices). What drift, HD2 and HD3 remain are removed after the
 stage by `rtl/nempipe_cal.sv`, a dither-based LMS calibration with a LUT correction and no
 multiplier ("A Low-Cost and Low-Latency Inter-Stage Nonlinearity Error Calibration Algorithm for
 Pipelined ADCs", Electronics Letters, 2025, sections 2 and 3).
 
-The amplifier core is drawn and extracted. Every stage figure here comes from the extracted
-amplifier with the schematics of the other four cells and their estimated wire loads, simulated in
-ngspice by `signoff`. Model figures come from the bit-true model at each corner's block
-parameters, which the model bench simulates at that corner. All figures below are from one
-`.ci/run` on a clean clone (`make check`, 8 cores); the README holds the rows with their limits.
+Every block is drawn and extracted. Every stage figure here comes from the capacitance-only
+extractions of the five blocks, with estimated loads only for the wires between blocks, simulated
+in ngspice by `signoff`. Model figures come from the bit-true model at each corner's block
+parameters, which the model bench simulates at that corner. The figures below are from one
+`.ci/run` on a clean clone (`make check`, 8 cores) unless a table names another run; the README
+holds the rows with their limits.
 
 ## Ports of the stage top
 
@@ -49,6 +50,40 @@ One conversion takes 100 ns. Edges of 100 ps are assumed at the pins.
 
 The residue is read at 94 ns. The stage gain G is the residue over (input - DAC level - dither),
 where the DAC level is (2n - 7) x 75 mV for n comparators high and the dither is +-18.75 mV.
+
+## Interface
+
+The residue is differential with a common mode that the stage does not control. In phi1 the
+outputs are shorted and sit at vdda, because the tails are off and the loads carry no current. In
+phi2 they fall by the load drop, so the common mode at the read follows the supply, the tail
+current and the load corner. A later stage driven by this one must take that common mode into
+account. The figures below come from the named runs, on the five extracted blocks at nominal
+devices.
+
+| figure | value | run |
+|---|---|---|
+| residue common mode at the read | 0.80 V (ss, 1.62 V, 85 C, high R and C) to 1.35 V (ff, 1.98 V, -20 C, low R and C); 1.08 V at tt, 0.93 V at ss_cold and 1.25 V at ff_hot | `make crossed`, stage_short's residue_cm figures; the CI run's stage_short |
+| output in phi1 | vdda on both outputs, shorted by the reset device | |
+| gain against vcmx | -0.04% per 10 mV at tt, -0.17% at ss_hot, -0.15% at ss, 1.62 V, 85 C, high R and C, +0.04% at ff_cold, from vcmx = 1.04 to 1.06 V | `signoff sim signoff/nempipe.toml stage_short --corner C --at vcmx_v=1.04,1.06` |
+| vcmx tolerance | 1.05 V +-20 mV: at 1.07 V amp_hd3 at the ss hot crossing reads -45.1 dBc at worst over 20 samples, and at 1.03 and 1.07 V stage_short at ss_cold has no bad sample | amp_sweep and stage_short with `--at vcmx_v=1.03,1.07` |
+| charge per conversion | vrefp 1.56 to 2.05 pC, vrefn 1.49 to 2.00 pC (largest over the 12 held levels) | `make crossed`, stage_short |
+| peak reference current | vrefp 0.77 mA, vrefn 1.01 mA, at the start of phi2 at 1.98 V | `make crossed`, stage_short |
+| reference dip behind 20 ohm | vrefp 15.4 mV down, vrefn 20.2 mV up at 1.98 V (3.0 to 8.8 mV at 1.62 V) | `make crossed`, stage_short |
+| first good conversion after iref appears | 2.58 us at tt, 2.78 us at ss_cold, 2.28 us at ff_hot | `make startup` |
+| first conversions after a 5 us clock pause | +0.27% (tt), +0.24% (ss_cold), +0.30% (ff_hot) of the residue, then +0.15 to +0.17%, good from the third | `make startup` |
+| gain against supply | 0.039 (tt), 0.059 (ss_cold), 0.076 (ss_hot), 0.028 (ff_cold) and 0.039 (ff_hot) % per 10 mV, against the 0.05 of the gain_supply row, which stands pending | the CI run's supply_gain |
+
+A conversion counts as good once its residue is within a quarter of a 12-bit LSB referred to the
+input (0.29 mV at the residue) of its settled value. The start-up bench holds the input at code 4
+with the amplifier input at +70 mV and the dither low, lets iref appear 10 ns after the start with
+the clock running, and after 60 conversions stops every phase low for 5 us. The time after iref is
+set by vbn charging its 11.7 pF of decoupling. The reference figures come from a bench with a
+relative tolerance of 1e-3, which leaves about 1 mV of solver noise on a 1.2 V node, so the small
+error of the references at the read is not resolved by these runs.
+
+The gain moves by up to 0.17% per 10 mV of vcmx, which the calibration tracks like any slow gain
+drift. vcmx also sets the pair's drain headroom at 85 C and 1.62 V with high R and C, which limits
+it to about +20 mV, and the tail stack's headroom below.
 
 ## Calibration logic
 
@@ -117,14 +152,15 @@ no estimation.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| stage gain (stage_ramp) | 4.081 | 4.171 | 3.778 | 4.218 | 3.843 | extracted amplifier |
-| residue peak (V) | 0.383 | 0.391 | 0.355 | 0.396 | 0.362 | extracted amplifier |
-| input-referred noise (uV rms) | 209.8 | 182.0 | 232.8 | 190.1 | 244.5 | .noise estimate, extracted amplifier |
-| SNDR before calibration (dB) | 53.0 | 46.1 | 42.6 | 43.8 | 45.3 | model |
-| SNDR after calibration (dB) | 64.76 | 65.60 | 63.97 | 65.41 | 63.69 | model, worse start |
-| convergence (samples) | 1376256 | 1310720 | 1507328 | 1310720 | 1245184 | model, worse start |
-| INL at 10 bits (LSB) | 0.25 | 0.36 | 0.23 | 0.30 | 0.30 | model |
-| DNL at 10 bits (LSB) | 0.25 | 0.36 | 0.30 | 0.30 | 0.33 | model |
+| stage gain (stage_ramp) | 4.006 | 4.202 | 3.720 | 4.226 | 3.736 | five extracted blocks |
+| residue peak (V) | 0.376 | 0.393 | 0.355 | 0.396 | 0.356 | five extracted blocks |
+| input-referred noise (uV rms) | 206 | 180 | 231 | 186 | 242 | .noise estimate, five extracted blocks |
+| gain against supply (% per 10 mV) | 0.039 | 0.059 | 0.076 | 0.028 | 0.039 | supply_gain, five extracted blocks |
+| SNDR before calibration (dB) | 62.0 | 44.6 | 40.7 | 43.6 | 41.2 | model |
+| SNDR after calibration (dB) | 64.74 | 65.81 | 63.47 | 65.55 | 63.53 | model, worse start |
+| convergence (samples) | 1507328 | 1310720 | 1835008 | 1179648 | 1507328 | model, worse start |
+| INL at 10 bits (LSB) | 0.29 | 0.21 | 0.35 | 0.28 | 0.30 | model |
+| DNL at 10 bits (LSB) | 0.34 | 0.25 | 0.34 | 0.29 | 0.30 | model |
 
 At the specification's limits the model_limits bench runs the model alone on 24 stages (gain 3.5
 and 4.5, HD2 and HD3 of -44 dBc of both signs, comparator errors of 30 mV alternating or two seeded
@@ -136,11 +172,13 @@ for SNDR.
 The model takes a1 to a3 from the amplifier's static sweep, beta, the eight DAC levels and the
 dither from 16 held levels of the stage (`benches/stage_weights.sp`), the seven trips from the
 comparator search with 30 mV added in alternate directions, and the noise from the .noise bench.
-At tt the stage model's residue is within 0.235 mV rms of the transistors over the 128-sample ramp
+At tt the stage model's residue is within 0.246 mV rms of the transistors over the 128-sample ramp
 (model_match).
 
-Analog power is 221.8 uW at tt (digital 12.1 uW), and the amplifier's HD2 and HD3 are at most
--64.6 and -53.4 dBc over 20 mismatch samples at each corner. The calibration logic routes with no
+Analog power is 229.7 uW at tt (digital 25.7 uW, now with the DAC drivers' extracted wiring), and
+the amplifier's HD2 and HD3 are at most -61.6 and -51.5 dBc over 20 mismatch samples at each
+corner (-46.6 dBc at the hot crossings with high R and C). The comparators' trip error is at most
+24.8 mV at 3 sigma over 30 samples. The calibration logic routes with no
 violation in the stock sky130hd flow and meets setup by 24.86 ns and hold by 0.098 ns over the slow
 and fast corners with a 5% derate. It matches the model on every word of a record of 2,105,379
 samples that crosses every change of gear.
@@ -157,10 +195,9 @@ activity from a zero-delay gate-level run over 2^16 samples in the last gear (sa
 2,162,722 of the model's record). Glitch power is not counted. It is above the 200 uW that the logic
 is held to, and that row stands in `signoff/pending`.
 
-The checks behind these figures took 135.7 CPU-minutes and 30.3 minutes of wall time on 8 cores
-(`make check` in the clean-clone run). The sources before the estimators at the limits took 138.9
-CPU-minutes and 27.4 minutes on the same machine the same evening, against 70.4 and 15.8 in an
-earlier run on a faster one.
+The checks behind these figures took 260.8 CPU-minutes and 49.0 minutes of wall time on 8 cores
+(`make check` in the clean-clone run), over the 150 CPU-minutes and 30 minutes that CI is held to.
+The README gives the largest items.
 
 ## Curves
 
@@ -173,26 +210,62 @@ full scale, because the ladder current drops about 0.3 mV in each 20 ohm referen
 the DAC step is 0.1% short of the input scale. That is a gain error of the whole converter and the
 calibration does not need to remove it.
 
-## Amplifier layout
+## Layout
 
+Each block is drawn by a short klayout.db script in `layout/` (`make layout`), from the shared
+primitives of `layout/canvas.py`. Every block is clean in the KLayout deck and in Magic's full
+rules, matches its schematic in LVS, and has its own configuration of kind analog that judges one
+row on it at tt, ss_cold and ff_hot.
+
+| block | area (um^2) | matching |
+|---|---|---|
+| cdac | 7,927 | 66 units in a common-centroid array of single-sided column pairs with a ring of dummies; each group, group 8 and the dither units placed about the centre on both sides; a met4 top-plate bus over each column with a grounded met2 shield where it crosses the bottom-plate gaps |
+| comparator | 904 | signal and threshold pairs as two crossed rows of fingers with dummies, one centroid for all four; latch, reset and buffers mirrored; four identical RC networks |
+| ladder | 1,551 | ten segments in one row, the end dummies tied to vss |
+| gmr_amp | 3,891 | ABBA/BAAB pair with dummies in a guard ring; degeneration halves and loads in two pieces each, drawn d a b b a d; tail units paired on shared drains |
+| bias_mirror | 5,893 | Widlar pair as dummy, xm2, xm1, xm2, dummy; fold in common centroid with dummies; MOS capacitors under the decoupling MIMs |
+
+Each row on the schematics (`signoff sim signoff/BLOCK.toml BENCH --corner C --schematic`, where
+every block is its schematic without the wire loads that its drawing replaced) and on the
+extractions (the CI run's `signoff run signoff/BLOCK.toml`), at nominal devices. The locked
+descriptions of these rows name the other blocks as schematics, but each configuration lists every
+drawn block that its bench touches with its layout, so every block in these runs is extracted.
+
+| block, row | corner | schematic | extracted |
+|---|---|---|---|
+| cdac, function (bad samples, with the stage gain) | tt | 0 (4.259) | 0 (4.003) |
+| | ss_cold | 0 (4.426) | 0 (4.199) |
+| | ff_hot | 0 (4.012) | 0 (3.735) |
+| comparator and ladder, comp_error (mV) | tt | 0.25 | 3.75 |
+| | ss_cold | 2.75 | 5.25 |
+| | ff_hot | 2.25 | 4.25 |
+| bias_mirror, residue_gain | tt | 4.259 | 4.003 |
+| | ss_cold | 4.426 | 4.199 |
+| | ff_hot | 4.012 | 3.735 |
+| gmr_amp, amp_hd3 (dBc) | tt | -54.28 | -54.45 |
+| | ss_cold | -53.31 | -53.46 |
+| | ff_hot | -54.99 | -55.17 |
+
+The DAC's top-plate wiring (45 fF a side, of which 16 fF to its own bottom plates and 7.6 fF between
+the two top plates) takes about 4% off beta, the largest cost of drawing. R_S and the loads of the
+amplifier were lowered to centre the gain again. The extracted comparator's trips move by up to
+5 mV against its schematic, through coupling inside the cell (design notes).
+
+![cdac as drawn](cdac_layout.png)
+![comparator as drawn](comparator_layout.png)
+![ladder as drawn](ladder_layout.png)
 ![gmr_amp as drawn](gmr_amp_layout.png)
-
-The core is drawn by `layout/gmr_amp.py` (`make layout`) in 57 x 77 um (4416 um^2). The input pair
-is an ABBA/BAAB common centroid of four units a side with dummies at both ends of each row, inside
-a guard ring. The degeneration halves and the loads are each drawn side by side between two
-dummies (dummy, a, b, dummy), so a linear gradient across them is not cancelled. The tail units of
-the two sides alternate in pairs on shared drains. The neutralising devices sit beside
-the pair, one on each side, with their gates on the gate bus that leaves on that side. The cell is
-clean in the KLayout deck and in Magic, matches its schematic in LVS, and the stage benches
-simulate its capacitance-only extraction.
+![bias_mirror as drawn](bias_mirror_layout.png)
 
 ## Operating notes
 
-- The tail is a Widlar copy of iref (about 2.3 uA through 69 kohm), folded into the reference stack
+- The tail is a Widlar copy of iref (about 2.3 uA through 72 kohm), folded into the reference stack
   and mirrored to ten units a side. Its current rises with temperature and falls with the resistor
-  corner (78 uA at ss_cold, 95 uA at tt and 109 uA at ss_hot in amp_sweep), which holds the pair's
-  gm x R_S, and so the gain, nearly constant. The neutralising devices are MOS and follow the pair's
-  Cgd over process, so the input capacitance stays near 48 fF a side.
+  corner (84.6 uA at ss_cold, 96.6 uA at tt and 111.5 uA at ff_hot in amp_sweep), which holds the
+  pair's gm x R_S, and so the gain, nearly constant. The fold leaves the Widlar device 0.19 V or
+  more of V_DS at 1.62 V, so the tail moves by 5 to 8 %/V of supply. The bias lines are decoupled by
+  MOS capacitors under MIMs (vbn 11.7 pF, vbc 2.8 pF). The neutralising devices are MOS and follow
+  the pair's Cgd over process, so the input capacitance stays near 48 fF a side.
 - The noise bench is an estimate from .noise in each phase with the switches held, not a
   periodic noise analysis. Its amplifier part is integrated from 1 kHz to 100 GHz and includes
   the pair's flicker noise.

@@ -1413,12 +1413,29 @@ such probes for every cell that the netlist gives as extracted, and fails on a p
 net is missing. The model bench then read SNDR 64.7 dB, convergence at 1,507,328 samples and INL
 0.29 LSB at tt, and model_match 0.246 mV rms.
 
+### Noise bench on the extracted DAC
+
+The first clean-clone run on five drawn blocks had the model rows and noise_stretch unmeasured at
+ss_cold and ff_hot, and the dither fault failed to run. The noise deck's short transient, which
+finds the top plates' common mode in phi2, stopped in its first femtoseconds with "timestep too
+small" at vrefp. Its phases rose at t = 0, so the operating point had the bottom plates floating,
+and trapezoidal integration failed on the first step from there with the DAC's extraction. The
+failure came and went with small changes (a rerun of the same deck outside signoff, which selects
+ngspice's hsa compatibility mode, passed), and reltol 1e-3, 100 iterations a time point or phases
+that start high each fixed one corner and broke another. The transient now starts in phi1 (phi1
+and phi1e high at t = 0, as the DC values already were) and integrates by gear at reltol 1e-3,
+after which the small-signal runs go back to trapezoidal integration at 1e-4. All five corners
+run and give the same noise figures as before to the printed digit (206, 180, 230.8, 186.1 and
+241.6 uV at tt, ss_cold, ss_hot, ff_cold and ff_hot), and the common mode moves by 0.1 mV at most.
+
 ### Faults on drawn blocks
 
 The dither fault patched only the DAC's schematic. With the DAC drawn, that copy would have failed
 LVS rather than the convergence row it is aimed at, so the patch now makes the same slip in
 `layout/cdac.py` (the dither unit's vcm switches on ph2), and its entry rebuilds the layout. The
-patched schematic and layout match in LVS. The DAC's own layout fault (a unit of group 5 on group
+patched schematic and layout match in LVS. Before the noise deck's repair the patched copy failed to run
+at all (the same stop at vrefp), which signoff does not count as a catch. With the repair the
+model bench at tt reads 4,259,840 samples to convergence and 17.7 dB on the patched copy. The DAC's own layout fault (a unit of group 5 on group
 4's bottom-plate line) is caught by its configuration's LVS.
 
 ### Comparator row on the extraction
@@ -1428,3 +1445,34 @@ comp_error with 30 mismatch samples at ss_hot, the corner of the largest error, 
 the clean-clone run before. The extraction shifts each nominal trip by up to 5 mV (section
 "Comparator and ladder layout"), and the mismatch draws differ between the two netlists, so the
 figures agree within the statistic's spread of 30 samples.
+
+### Clean-clone runs on five drawn blocks
+
+Two `.ci/run` runs on clean clones measured the drawn stage on the 8 cores, each with the machine
+to itself. The first (commit 5a403b2) ended in SIGNOFF FAIL, because the noise deck stopped at
+ss_cold and ff_hot (section "Noise bench on the extracted DAC") and took the model rows at those
+corners and the dither fault with it. It took 210.0 CPU-minutes and 39.5 minutes. The second, on
+the sources that the README describes, passed: every block configuration ended SIGNOFF PASS and
+nempipe SIGNOFF OPEN with gain_supply and cal_power pending, in 260.8 CPU-minutes and 49.0 minutes.
+
+| item | last run before the blocks were drawn (CPU-min) | second run on five drawn blocks (CPU-min) |
+|---|---|---|
+| make check | 135.7, 30.3 minutes | 260.8, 49.0 minutes |
+| stage_ramp, 5 corners | 34.4 | 76.9 |
+| comp_trip (comp_error), 150 searches | 36.1 | 71.9 |
+| cal_flow, with the gate-level power run | 35.5 | 46.1 |
+| model, 5 corners | 8.7 | 16.1 |
+| model_match | 6.0 | 14.1 |
+| supply_gain, 5 corners | | 8.7 |
+| amp_sweep, 140 runs | | 9.7 |
+| block configurations, wall time | 0.3 (gmr_amp) | 3.8 (cdac), 3.5 (bias_mirror), 1.5 (comparator), 1.6 (ladder), 1.0 (gmr_amp) |
+
+The deck items are summed from the times of their run folders, the command benches from their own
+cpu_s. Run side by side on a quiet machine, stage_short at tt took 50 CPU-s with the comparators
+and ladder extracted against 40 on schematics, and a comparator search 18.5 against 13.8 CPU-s, so
+the extractions account for part of the growth and the load of a full run for the rest, which was
+not separated. The nempipe configuration's wall time is set by cal_flow: it started 23 minutes into
+the run, after the comparator row's 150 searches, and then ran for about 28 minutes.
+
+The 150 CPU-minute and 30-minute budget is missed on this machine. The extraction's cost on every
+stage simulation was not in the estimate of about 15 CPU-minutes for the drawn blocks.
