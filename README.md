@@ -141,7 +141,7 @@ The datasheet with ports, timing, the calibration logic, the results by corner a
 On a fresh machine with the tools below, two commands do the work:
 
 ```
-make sim      # the stage over its 128-sample ramp at tt, about 4 minutes
+make sim      # the stage over its 128-sample ramp at tt, about 10 minutes
 make check    # what CI runs: stimulus and record rebuild, layouts, pytest, signoff run
 ```
 
