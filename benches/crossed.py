@@ -187,8 +187,9 @@ def section(results, date, wall_s, workers):
         "amp_sweep, comp_trip and stage_short.",
         "A crossing fails where a bench does not run or a figure misses its specification row (HD2 "
         "and HD3 at most -44 dBc, stage gain 3.5 to 4.5, trip error at most 30 mV). It misses margin "
-        "where HD2 or HD3 lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch and "
-        "the trip error at 3 sigma, so these nominal runs show only the systematic part. The "
+        "where HD2 or HD3 lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch, and "
+        "the trip error by the mean plus three standard deviations over 30 mismatch samples of the "
+        "largest of the seven, so these nominal runs show only the systematic part. The "
         "amplifier is symmetric at nominal devices, so its HD2 here is only the sweep's numerical "
         "floor.",
         f"{clean} of {len(results)} crossings meet every row and margin, and {failed} fail.",

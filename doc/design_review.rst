@@ -391,3 +391,9 @@ model's calibration loop. Where a cover names a part that is not built yet, it s
        Expansive HD3 gives alpha3 of about -0.076 and a residue of about 0.595 V at G = 4.5.
      - model_limits covers HD3 of both signs.
      - model_limits rows, whose 24 stages hold both signs of HD2 and HD3.
+   * - R38
+     - minor
+     - The documents called comp_error the comparators' 3 sigma error. The row takes mean plus
+       three standard deviations of each sample's largest of seven errors, not any comparator's own.
+     - README, datasheet and design notes name the statistic.
+     - Documents only.

@@ -48,7 +48,7 @@ row runs mismatch samples.
 | analog_power | power.analog_uw | at most 300 uW | 229.7 uW (digital 25.7 uW) | met | five extracted blocks, tt |
 | amp_hd2 | amp_sweep.hd2_dbc | at most -44 dBc | -61.6 dBc worst (ss_cold) | met | extracted amplifier and bias, 20 samples at five corners |
 | amp_hd3 | amp_sweep.hd3_dbc | at most -44 dBc | -51.5 dBc worst (ss_hot) | met | extracted amplifier and bias, 20 samples at five corners |
-| comp_error | comp_trip.error_mv | at most 30 mV, 3 sigma | 22.1 (tt), 24.8 (ss_cold), 22.0 (ss_hot), 24.0 (ff_cold), 20.5 (ff_hot) | met | extracted comparators and ladder, 30 samples at five corners |
+| comp_error | comp_trip.error_mv | at most 30 mV, 3 sigma | 22.1 (tt), 24.8 (ss_cold), 22.0 (ss_hot), 24.0 (ff_cold), 20.5 (ff_hot) | met | extracted comparators and ladder, five corners, mean plus three standard deviations over 30 samples of the largest of the seven comparators' errors in each sample |
 | sndr | model.sndr_db | at least 57 dB | 64.74 (tt), 65.81 (ss_cold), 63.47 (ss_hot), 65.55 (ff_cold), 63.53 (ff_hot) | met | model at each corner's block parameters (five extracted blocks) |
 | convergence | model.converge_samples | at most 2^21 (2097152) | 1507328 (tt), 1310720 (ss_cold), 1835008 (ss_hot), 1179648 (ff_cold), 1507328 (ff_hot) | met | model, worse of the starts 4/3.5 and 4/4.5 |
 | inl | model.inl_lsb | at most 1 LSB at 10 b | 0.29 (tt), 0.21 (ss_cold), 0.35 (ss_hot), 0.28 (ff_cold), 0.30 (ff_hot) | met | model, ramp histogram of 2^17 samples |

@@ -176,12 +176,14 @@ At tt the stage model's residue is within 0.246 mV rms of the transistors over t
 (model_match).
 
 Analog power is 229.7 uW at tt (digital 25.7 uW, now with the DAC drivers' extracted wiring), and
-the amplifier's HD2 and HD3 are at most -61.6 and -51.5 dBc over 20 mismatch samples at each
-corner (-46.6 dBc at the hot crossings with high R and C). The comparators' trip error is at most
-24.8 mV at 3 sigma over 30 samples. The calibration logic routes with no
-violation in the stock sky130hd flow and meets setup by 24.86 ns and hold by 0.098 ns over the slow
-and fast corners with a 5% derate. It matches the model on every word of a record of 2,105,379
-samples that crosses every change of gear.
+the amplifier's HD2 and HD3 are at most -61.6 and -51.5 dBc over 20 mismatch samples at each corner
+(-46.6 dBc at the hot crossings with high R and C). The comparator row takes the largest of the
+seven comparators' trip errors in each of 30 mismatch samples, and the mean plus three standard
+deviations of that figure is at most 24.8 mV (ss_cold). It is not a 3 sigma error of each comparator
+on its own, which the CI run does not give. The calibration logic routes with no violation in the
+stock sky130hd flow and meets setup by 24.86 ns and hold by 0.098 ns over the slow and fast corners
+with a 5% derate. It matches the model on every word of a record of 2,105,379 samples that crosses
+every change of gear.
 
 | calibration logic, routed | value |
 |---|---|

@@ -245,9 +245,10 @@ mismatch), from one run each of amp_sweep, comp_trip and stage_short.
 
 A crossing fails where a bench does not run or a figure misses its specification row (HD2 and HD3 at
 most -44 dBc, stage gain 3.5 to 4.5, trip error at most 30 mV). It misses margin where HD2 or HD3
-lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch and the trip error at 3
-sigma, so these nominal runs show only the systematic part. The amplifier is symmetric at nominal
-devices, so its HD2 here is only the sweep's numerical floor.
+lies above -50 dBc. Note that the rows judge HD2 and HD3 with mismatch, and the trip error by the
+mean plus three standard deviations over 30 mismatch samples of the largest of the seven, so these
+nominal runs show only the systematic part. The amplifier is symmetric at nominal devices, so its
+HD2 here is only the sweep's numerical floor.
 
 16 of 16 crossings meet every row and margin, and 0 fail.
 
@@ -921,7 +922,7 @@ comparator searches that ran took 8.6 CPU-s and 42.3 strobes on average (38 to 5
 runs 45.4 CPU-s and model_match 161 CPU-s. Three simulations at a time load the machine less than
 CI's eight, so CI's CPU-minutes will read higher.
 
-| corner | comp_error 3 sigma, CI run of the README (mV) | new search (mV) |
+| corner | comp_error, CI run of the README (mV) | new search (mV) |
 |---|---|---|
 | tt | 18.8 | 18.8 |
 | ss_cold | 20.8 | 20.8 |
@@ -1440,11 +1441,13 @@ model bench at tt reads 4,259,840 samples to convergence and 17.7 dB on the patc
 
 ### Comparator row on the extraction
 
-comp_error with 30 mismatch samples at ss_hot, the corner of the largest error, reads 22.0 mV
-(3 sigma) with both the comparator and the ladder extracted, against 22.4 mV on the schematics in
-the clean-clone run before. The extraction shifts each nominal trip by up to 5 mV (section
-"Comparator and ladder layout"), and the mismatch draws differ between the two netlists, so the
-figures agree within the statistic's spread of 30 samples.
+comp_error with 30 mismatch samples at ss_hot, the corner of the largest error, reads 22.0 mV with
+both the comparator and the ladder extracted, against 22.4 mV on the schematics in the clean-clone
+run before. The figure is the mean plus three standard deviations, over the 30 samples, of the
+largest of the seven comparators' errors in each sample, not a 3 sigma error of any one comparator.
+The extraction shifts each nominal trip by up to 5 mV (section "Comparator and ladder layout"), and
+the mismatch draws differ between the two netlists, so the figures agree within the statistic's
+spread of 30 samples.
 
 ### Clean-clone runs on five drawn blocks
 
